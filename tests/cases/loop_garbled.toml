@@ -1,0 +1,2 @@
+[clock
+period_ns = 390.625
