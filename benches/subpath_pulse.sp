@@ -1,0 +1,112 @@
+subpath_pulse: osota offset after pulses at the sub-path nodes
+* ------------------------------------------------------------------------------
+* subpath_pulse.sp    sub-path recovery from charge pulses
+* ------------------------------------------------------------------------------
+
+.include benches/osota_injected.spice
+
+.param vdd=1.8 vcm=0.9
+.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
+.param nsettle=5 twidth=200n
+.param tfirst={3.5*tclk-tgap}
+.param tstart={11.5*tclk+2*tper}
+.param tlast={tstart+19.27*tper+twidth+2*tedge}
+.param tavg={11.5*tclk+(22+nsettle)*tper} tstop={tavg+2*tper}
+.csparam tstep={tstep} tavg={tavg} tstop={tstop} tlast={tlast}
+.param ihold=3u ihn=1.5u
+
+* The default reltol leaves about 1 mV of error at the outputs, which is
+* 10 uV at the input, so the tolerance is tightened.
+.options reltol=1e-4
+
+* ---- Supply, bias and references ---------------------------------------------
+
+vdd     vdd    0      {vdd}
+vcm0    vcmr   0      {vcm}
+rvcm    vcmr   vcm    100
+ibm     ibm    0      10u
+iba     iba    0      10u
+ibb     ibb    0      10u
+
+* ---- Auto-zero phases ---------------------------------------------------------
+
+* PH1 starts high so that the operating point finds amplifier A auto-zeroing
+* and amplifier B correcting, with every hold node driven but one pair.
+vph1    ph1s   0      pulse({vdd} 0 {tfirst} {tedge} {tedge} {8*tclk+2*tgap-tedge} {tper})
+vph2    ph2s   0      pulse(0 {vdd} {tfirst+2*tgap} {tedge} {tedge} {8*tclk-2*tgap-tedge} {tper})
+rph1    ph1s   ph1    1k
+rph2    ph2s   ph2    1k
+
+* ---- Gain-100 loop ------------------------------------------------------------
+
+xrip    vcm    sump   0  sky130_fd_pr__res_high_po w=1 l=28.6
+xrin    vcm    sumn   0  sky130_fd_pr__res_high_po w=1 l=28.6
+xrfp    outn   sump   0  sky130_fd_pr__res_high_po w=1 l=3075
+xrfn    outp   sumn   0  sky130_fd_pr__res_high_po w=1 l=3075
+vkp     sump   inp    0
+vkn     sumn   inn    0
+
+* ---- Device under test --------------------------------------------------------
+
+xdut    inp inn outp outn ph1 ph2 vcm ibm iba ibb vdd 0
++       hmp hmn ahp ahn bhp bhn aop aon bop bon  osota_probed
+
+* ---- Charge pulses ----------------------------------------------------------
+
+* One pulse a cycle, each node once of each sign, at phase positions that
+* land in both phases of both amplifiers. 600 fC moves Chm by 24 mV and
+* 300 fC moves Chn by 37 mV.
+ip1    0  hmp  pulse(0 {ihold} {tstart+ 0.05*tper} {tedge} {tedge} {twidth} 1)
+ip2    0  hmn  pulse(0 {-ihold} {tstart+ 1.61*tper} {tedge} {tedge} {twidth} 1)
+ip3    0  ahp  pulse(0 {ihn} {tstart+ 2.27*tper} {tedge} {tedge} {twidth} 1)
+ip4    0  ahn  pulse(0 {-ihn} {tstart+ 3.83*tper} {tedge} {tedge} {twidth} 1)
+ip5    0  bhp  pulse(0 {ihn} {tstart+ 4.44*tper} {tedge} {tedge} {twidth} 1)
+ip6    0  bhn  pulse(0 {-ihn} {tstart+ 5.12*tper} {tedge} {tedge} {twidth} 1)
+ip7    0  aop  pulse(0 {ihold} {tstart+ 6.70*tper} {tedge} {tedge} {twidth} 1)
+ip8    0  aon  pulse(0 {-ihold} {tstart+ 7.36*tper} {tedge} {tedge} {twidth} 1)
+ip9    0  bop  pulse(0 {ihold} {tstart+ 8.93*tper} {tedge} {tedge} {twidth} 1)
+ip10   0  bon  pulse(0 {-ihold} {tstart+ 9.52*tper} {tedge} {tedge} {twidth} 1)
+ip11   0  hmp  pulse(0 {-ihold} {tstart+10.83*tper} {tedge} {tedge} {twidth} 1)
+ip12   0  hmn  pulse(0 {ihold} {tstart+11.44*tper} {tedge} {tedge} {twidth} 1)
+ip13   0  ahp  pulse(0 {-ihn} {tstart+12.12*tper} {tedge} {tedge} {twidth} 1)
+ip14   0  ahn  pulse(0 {ihn} {tstart+13.70*tper} {tedge} {tedge} {twidth} 1)
+ip15   0  bhp  pulse(0 {-ihn} {tstart+14.36*tper} {tedge} {tedge} {twidth} 1)
+ip16   0  bhn  pulse(0 {ihn} {tstart+15.93*tper} {tedge} {tedge} {twidth} 1)
+ip17   0  aop  pulse(0 {-ihold} {tstart+16.52*tper} {tedge} {tedge} {twidth} 1)
+ip18   0  aon  pulse(0 {ihold} {tstart+17.05*tper} {tedge} {tedge} {twidth} 1)
+ip19   0  bop  pulse(0 {-ihold} {tstart+18.61*tper} {tedge} {tedge} {twidth} 1)
+ip20   0  bon  pulse(0 {ihold} {tstart+19.27*tper} {tedge} {tedge} {twidth} 1)
+
+* ---- Next-stage load ----------------------------------------------------------
+
+xrlp    outp   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
+xrln    outn   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
+cload   outp   outn   3p
+
+.ic v(bhp)={vcm} v(bhn)={vcm}
+
+.control
+save outp outn
+tran $&tstep $&tstop
+let vod = v(outp)-v(outn)
+meas tran vout_mean avg vod from=$&tavg to=$&tstop
+
+* ---- Recovery after the last pulse --------------------------------------------
+
+let error_mv = abs(vod - vout_mean)*1e3
+meas tran peak_mv max error_mv from=$&tlast to=$&tstop
+let settle_us = 0
+if peak_mv > 0.5
+  meas tran tsettle when error_mv=0.5 cross=last from=$&tlast to=$&tstop
+  let settle_us = (tsettle - tlast)*1e6
+end
+
+* ---- Figures ------------------------------------------------------------------
+
+let vos_uv = abs(vout_mean/101)*1e6
+echo "vos_uv = $&vos_uv"
+echo "peak_mv = $&peak_mv"
+echo "settle_us = $&settle_us"
+.endc
+
+.end
