@@ -1,0 +1,94 @@
+modulator: whole mote_nuller from 0 V under a supply ramp
+* ------------------------------------------------------------------------------
+* modulator.sp    whole modulator on transistors
+* ------------------------------------------------------------------------------
+
+.include spice/osota.spice
+.include spice/mote_nuller.spice
+
+.param vin=0 ph_shift=0
+.param tclk=390.625n tramp=2u
+* Windows in .control: 64 clocks of start-up (25 us), 512 clocks of density
+* to 225 us, and the last 16 auto-zero periods (from 125 us) for the mean
+* main-OTA input
+
+* ---- Supplies and references -----------------------------------------------------
+vsup    vdd_src 0    pwl(0 0 {tramp} {vdd})
+rsup    vdd_src vdd  1
+vcm_src vcm_s   0    pwl(0 0 {tramp} 0.9)
+rcm     vcm_s   vcm  100
+vrp_src vrp_s   0    pwl(0 0 {tramp} 1.35)
+rrp     vrp_s   vrefp 20
+vrn_src vrn_s   0    pwl(0 0 {tramp} 0.45)
+rrn     vrn_s   vrefn 20
+* IREF has a supply of its own, so i(vsup) excludes it
+iref    0       iref  pwl(0 0 {tramp} 10u)
+
+* ---- Input ---------------------------------------------------------------------------
+vinp_s  inp_s  0  pwl(0 0 {tramp} {0.9+vin/2})
+vinn_s  inn_s  0  pwl(0 0 {tramp} {0.9-vin/2})
+rinp    inp_s  inp  100
+rinn    inn_s  inn  100
+
+* ---- Clock and auto-zero phases --------------------------------------------------------
+* Phase edges sit 20 ns after falling clock edges; ph_shift moves them by whole clocks
+vclk_s  clk_s  0  pulse(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+rclk    clk_s  clk  1k
+vph1_s  ph1_s  0  pulse(0 {vdd} {tclk/2+20n+ph_shift*tclk} 1n 1n {8*tclk-41n} {16*tclk})
+rph1    ph1_s  ph1  1k
+vph2_s  ph2_s  0  pulse(0 {vdd} {8.5*tclk+20n+ph_shift*tclk} 1n 1n {8*tclk-41n} {16*tclk})
+rph2    ph2_s  ph2  1k
+
+* ---- Parameter probes ----------------------------------------------------------------------
+vprobe_vin  probe_vin  0  {vin}
+rprobe_vin  probe_vin  0  1meg
+
+* ---- Modulator and its loads -------------------------------------------------------------
+xdut    vdd 0 inp inn vcm vrefp vrefn iref clk ph1 ph2 dout doutb  mote_nuller
+cdout   dout  0  20f
+cdoutb  doutb 0  20f
+
+* ---- Solver ---------------------------------------------------------------------------------
+* KLU and a 2e-3 tolerance hold a run near 3.7 CPU minutes; reltol=1e-3 takes
+* 6.3 minutes and moves the density by 0.004
+.options klu reltol=2e-3 abstol=1e-10
+
+.control
+save v(probe_vin) v(dout) v(vdd) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.sp) v(xdut.sn) v(vcm)
+tran 1n 225u 0 20n uic
+
+* ---- Density ---------------------------------------------------------------------------------
+meas tran dout_avg avg v(dout) from=25u to=225u
+meas tran vdd_avg  avg v(vdd)  from=25u to=225u
+let ones_density = dout_avg / vdd_avg
+let vin_set = v(probe_vin)[0]
+let ideal = (1 + vin_set/0.9) / 2
+let density_error = abs(ones_density - ideal)
+
+* ---- Start-up ------------------------------------------------------------------------------
+let cm1 = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcm))
+let cm2 = abs((v(xdut.o2p) + v(xdut.o2n))/2 - v(vcm))
+meas tran settle1 when cm1=0.05 cross=last
+meas tran settle2 when cm2=0.05 cross=last
+let startup_us = ((settle1 + settle2)/2 + abs(settle1 - settle2)/2 - 2u) * 1e6
+
+* ---- Power, swing and gating residual ---------------------------------------------------------
+meas tran idd_avg avg i(vsup) from=25u to=225u
+let power_mw = -idd_avg * vdd_avg * 1e3
+let dev2p = abs(v(xdut.o2p) - v(vcm))
+let dev2n = abs(v(xdut.o2n) - v(vcm))
+let v2_side = (dev2p + dev2n)/2 + abs(dev2p - dev2n)/2
+meas tran v2_peak max v2_side from=25u to=225u
+let v2_peak_mv = v2_peak * 1e3
+let vx = v(xdut.sp) - v(xdut.sn)
+meas tran vx_avg avg vx from=125u to=225u
+let vx_mean_uv = abs(vx_avg) * 1e6
+
+echo "ones_density = $&ones_density"
+echo "density_error = $&density_error"
+echo "startup_us = $&startup_us"
+echo "power_mw = $&power_mw"
+echo "v2_peak_mv = $&v2_peak_mv"
+echo "vx_mean_uv = $&vx_mean_uv"
+.endc
+.end

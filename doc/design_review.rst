@@ -1,0 +1,147 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    design review findings and their coverage
+.. ------------------------------------------------------------------------------
+
+=========================
+mote-nuller design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit was sized, by working concrete cases
+through it (headroom, range, stability and start-up at the worst corner, the
+phase sequences and the CPU time of the longest run) and by recomputing its
+budgets. Each finding below names its failing case, its severity, the fix and
+the test or run that covers it.
+
+The first round of findings is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A bit-true second-order single-bit loop at OSR 64 gives 70 dB at -6 dBFS,
+       so the SNDR row of 74 dB fails before any circuit error.
+     - high
+     - Resonator T-network from the second integrator to the first summing node
+       puts the NTF zeros at wB/sqrt(3) (73.5 dB ideal). Thermal noise aims at
+       16 uVrms. The limit stays.
+     - tests/test_coefficients.py (plain loop 70 +/- 1 dB, resonator loop
+       73.5 +/- 1 dB); model/coefficients.py prints sqnr_db
+   * - DR2
+     - A single gated nulling amplifier integrates the summing-node ripple
+       (dV1/dt)/wu only in its own phase. A -6 dBFS sine folds about 1 mVrms
+       into the band, and DC inputs whose pattern does not divide 16 clocks gain
+       millivolts of offset.
+     - high
+     - Two nulling amplifiers in ping-pong share Chm, so the summing node is
+       sensed without a gap.
+     - project rows gating_0p45 and gating_0p5625 (modulator.vx_mean_uv at most
+       25 uV)
+   * - DR3
+     - 2 pF hold capacitors give a 1.2 to 1.9 MHz auto-zero loop and 17 to
+       22 uVrms of folded noise.
+     - high
+     - Chn of 8 pF each side, a 0.4 MHz auto-zero loop.
+     - noise bench (folded part from the auto-zero bandwidth it measures);
+       null_ac prints f_az_mhz
+   * - DR4
+     - An undegenerated auxiliary pair has under 0.1 V of overdrive at ss_cold,
+       so the injected cases saturate it.
+     - high
+     - Both auxiliary pairs are degenerated with res_high_po for +/-20 mV at the
+       input with at most 70% of the tail steered at ss_cold.
+     - offset_injected at every corner; the correction range of section 2
+   * - DR5
+     - A sub-path crossover of 48 to 190 kHz meets the 150 kHz loop crossover of
+       the gain-100 bench, which then rings.
+     - medium
+     - f_c below 50 kHz by Chm of 25 pF each side and alpha1 of 0.03.
+     - subpath_stability row; the offset bench's settled output
+   * - DR6
+     - 14 modulator runs at 8 minutes and 45 offset runs at 3 minutes exceed the
+       CI time on 2 cores.
+     - medium
+     - CPU limits per run (modulator 4 min, offset 1.5 min), one agreement run per
+       input, faults aimed at short benches.
+     - `minutes` on every bench; CPU times in the README
+   * - DR7
+     - The second integrator's closed-loop pole (R2/(R2 + Rz)) GBW adds 40 ns of
+       loop delay at 10 MHz GBW.
+     - medium
+     - int2_ota GBW of 30 MHz or more.
+     - project row int2_gbw (int2_ac.gbw_mhz)
+   * - DR8
+     - With b = 1 the second integrator swings 1.6 to 1.9 V differential, past
+       the output range, and a clamp costs 15 dB.
+     - medium
+     - b = 0.35 and a = 0.3, checked at the RC corners (peak 0.55 V a side at
+       RC -24%).
+     - model/coefficients.py swing table and its test; project row int2_swing
+       (modulator.v2_peak_mv)
+   * - DR9
+     - An SR latch driving the DAC moves each DAC edge by tau ln(V1/vin). Each
+       nulling output node jumps between the Chn and Chm levels at every phase
+       change.
+     - medium
+     - A retiming latch on a fixed delayed clock drives the DAC, and the
+       coefficients absorb its delay. Nulling output nodes are kept small.
+     - comparator bench (t_dec_1mv_ns, t_dec_1uv_ns, t_fixed_*); offset_injected
+       opposite-sign cases
+
+2. Second round
+===============
+
+A second reading of the plan gave five more cases, each checked by the shortest
+simulation that shows it.
+
+The second round is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At +0.45 V (pattern 1110) every 20 ns non-overlap gap meets the same bit.
+       Neither amplifier senses in the gap, so about 96 uV of input offset can
+       arise that no row sees.
+     - high
+     - phase_drv keeps the outgoing amplifier correcting through the gap and
+       hands over break-before-make at the next phase's rising edge.
+     - project row gating_0p45 at all four pattern alignments (ph_shift 0 to 3)
+   * - R2
+     - The resonator resistor carries the comparator's offset to the input
+       (offset times Rin/Rres) at DC.
+     - high
+     - Budgeted at 8 uV (1 mV of comparator offset, Rin/Rres = 0.0077); the
+       comparator's input pair is sized for it.
+     - project row comparator_offset (8 mismatch samples at every corner)
+   * - R3
+     - DAC switch mismatch makes the two DAC levels asymmetric.
+     - high
+     - Budgeted at 5 uV, which sets the switches' on-resistance and size.
+     - project row dac_offset (8 mismatch samples at every corner)
+   * - R4
+     - The offset budget left out the noise gain of 2 of the summing-node terms.
+     - high
+     - Summing-node terms are doubled in the budget, total 45 uV.
+     - project row offset_modulator (offset.vos_mod_uv)
+   * - R5
+     - The gain-100 bench's 10 kohm source hides a switch-kick current that the
+       100 kohm of the modulator turns into offset.
+     - high
+     - The offset bench measures the mean differential current into osota's
+       inputs and adds it times Rin to vos_mod_uv.
+     - project row offset_modulator
