@@ -3,9 +3,14 @@ drift: osota offset at -20 C and 85 C
 * drift.sp    osota offset drift over temperature
 * ------------------------------------------------------------------------------
 
-.include spice/osota.spice
+.include benches/osota_injected.spice
 
 .param vdd=1.8 vcm=0.9
+
+* The drift row runs without mismatch samples, where the symmetric circuit
+* reads zero. 4 mV in series with the main and nulling pairs, the budget's
+* Vos1 and Vos2, stands in for a mismatch draw.
+.param vos_main=4m vos_null=4m
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
 .param nsettle=5
 .param tfirst={3.5*tclk-tgap}
@@ -45,7 +50,7 @@ vkn     sumn   inn    0
 
 * ---- Device under test --------------------------------------------------------
 
-xdut    inp inn outp outn ph1 ph2 vcm ibm iba ibb vdd 0  osota
+xdut    inp inn outp outn ph1 ph2 vcm ibm iba ibb vdd 0  osota_injected
 
 * ---- Next-stage load ----------------------------------------------------------
 

@@ -16,16 +16,16 @@ vcm   vcm   0     dc 0.9 ac 0
 * ---- Feedback network ---------------------------------------------------------
 
 * The first integrator output is a low-impedance source at VCM. Ci2 has its
-* bottom plate on the summing node, with about 120 fF from met3 to substrate.
+* bottom plate on the Rz side, with about 70 fF from met3 to substrate (12.4 aF/um2).
 vfirst first 0    0.9
 xr2p  first jp    vss  sky130_fd_pr__res_high_po w=1 l=306.6
 xr2n  first jn    vss  sky130_fd_pr__res_high_po w=1 l=306.6
-xrzp  outn  mzp   vss  sky130_fd_pr__res_high_po w=1 l=245.2
-xrzn  outp  mzn   vss  sky130_fd_pr__res_high_po w=1 l=245.2
-xcip  mzp   jp         sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-xcin  mzn   jn         sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-cbp   jp    0     120f
-cbn   jn    0     120f
+xrzp  outn  mzp   vss  sky130_fd_pr__res_high_po w=1 l=166
+xrzn  outp  mzn   vss  sky130_fd_pr__res_high_po w=1 l=166
+xcip  jp    mzp        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57
+xcin  jn    mzn        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57
+cbp   mzp   0     70f
+cbn   mzn   0     70f
 
 * DC path around Ci2. A resistor rather than an inductor keeps the input
 * common mode on the first integrator, because a DC short from the outputs

@@ -54,10 +54,10 @@ cw_o2p  o2p  VSS  40f
 cw_o2n  o2n  VSS  40f
 cw_dq   DOUT  VSS  20f
 cw_dqb  DOUTB VSS  20f
-* MIM bottom plates sit on the driven side, about 0.1 fF/um2 to substrate
-cw_ci1p o1n  VSS  0.65p
-cw_ci1n o1p  VSS  0.65p
-cw_ci2p zp   VSS  0.55p
-cw_ci2n zn   VSS  0.55p
+* MIM bottom plates sit on the driven side, 12.4 aF/um2 of met3 to substrate
+cw_ci1p o1n  VSS  80f
+cw_ci1n o1p  VSS  80f
+cw_ci2p zp   VSS  70f
+cw_ci2n zn   VSS  70f
 
 .ends mote_nuller

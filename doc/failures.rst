@@ -1,0 +1,139 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    design failures met while building
+.. ------------------------------------------------------------------------------
+
+===========================
+mote-nuller design failures
+===========================
+
+Each entry gives what failed, its cause and the fix.
+
+1. Loop and modulator
+=====================
+
+1.1 Second integrator swing at RC -24%
+   With b = 0.5 the second integrator reached 0.79 V a side at RC -24%. The
+   proportional path c = Rz/R2 is a resistor ratio while b scales with RC, so a
+   fast RC corner lowers c/b and peaks the NTF. b was lowered to 0.35, which
+   gives 0.55 V a side at the worst corner (model/coefficients.py).
+
+1.2 Modulator run time
+   The first modulator deck (reltol 1e-3, 5 ns step limit, sparse solver) had not
+   finished 225 us after 8 minutes. A 20 us section took 55 s, with 70% of the
+   time in device evaluation of about 520 MOSFETs. KLU, a 20 ns step limit and
+   reltol 2e-3 with abstol 1e-10 bring a run to about 3.7 CPU minutes. At
+   reltol 1e-3 the same run takes 6.3 minutes, and the density moves by 0.004.
+
+1.3 Second integrator phase margin with the real network
+   With Rz = 54 kohm, Ci2 = 11.2 pF and a bottom-plate estimate of 0.1 fF/um2,
+   int2_pm fell to 47.5 deg. The estimate was three times the kit's met3 area
+   capacitance (12.4 aF/um2 in its Magic technology). With the kit's figure the
+   Rz/Ci2 node carries 70 fF, and the margin is 66 deg at tt and 61 deg at ff_hot.
+
+1.4 Comparator kickback on the second integrator
+   In the whole modulator the StrongARM input pair (32 um a side) kicked the
+   second integrator's outputs by 120 to 180 mV of common mode at every clock
+   edge, so the start-up row (common mode within 50 mV of VCM) never settled. A
+   10 kohm series resistor only halved the kick at the integrator and left
+   -290 mV at the comparator's input. The comparator gets a static preamplifier
+   that isolates its inputs.
+
+2. Offset-stabilized OTA
+========================
+
+2.1 ota_ac dead operating point
+   Tying the inputs straight to the outputs through the AC-break inductors gave
+   an operating point with every node at 0 V. Only the differential output is
+   now fed back through the inductors, and the input common mode is held at VCM.
+
+2.2 Main OTA offset and charge sharing
+   With L = 1 current-source units the main OTA had 2.6 mV of offset, which put
+   Chm 86 mV from the Chn level, and the charge shared at each phase change left
+   55 uV in one sample. Four times the gate area at the same W/L shrank the
+   offset. The CMFB margin fell from about 80 deg to 57 to 65 deg.
+
+2.3 Misleading UGF with a large nulling resistor
+   A nulling resistor of l = 6 flattened the loop gain near 0 dB and gave a high
+   UGF figure. Rz of l = 4 with Cc of 30 x 30 um restored a clean crossing.
+
+2.4 Offset figures moving with the time step
+   At the default reltol the offset figures moved by several microvolts with the
+   time step. The offset-type decks run at reltol 1e-4. A residual spread of
+   about 5 uV between runs of the same sample is still seen.
+
+3. Nulling amplifier, switches and phase driver
+===============================================
+
+3.1 Switch resistance at ss_cold
+   Standard-threshold complementary switches were 76 kohm near mid-rail at
+   ss_cold, because both devices barely conduct at 0.9 V from 1.7 V.
+   Low-threshold devices give 3.6 kohm.
+
+3.2 PMOS current sources in triode
+   PMOS sources of W/L = 2 sat at the edge of triode and railed the boosters. The
+   units were widened to W = 32, L = 2 with 40 kohm source resistors.
+
+3.3 CMFB in triode at ss_cold
+   Standard-threshold CMFB diodes left the CMFB pairs in triode at ss_cold
+   (output common mode 1.24 V, A2 59 dB, margin 16 deg). Low-threshold diodes and
+   sources fixed it (0.906 V, 86 deg).
+
+3.4 Booster tail starved at ss_cold
+   A standard-threshold level-shift follower starved the PMOS-cascode booster's
+   tail. A low-threshold follower and a wider pair fixed it.
+
+3.5 Nulling amplifier noise
+   The first cut had 28 to 32 nV/rtHz, because current sources sized for headroom
+   had high gm. Resistor-degenerated sinks and sources and a 40 uA main tail gave
+   12 nV/rtHz at -20 C. It is still 16.9 nV/rtHz at 85 C against 13, which the
+   noise row absorbs (23.2 uVrms against 25).
+
+3.6 A2 at ff_hot
+   A2 was 88 dB at ff_hot and 85 C. Longer booster inputs and loads raised it to
+   96 dB.
+
+3.7 Bench faults in null_ac
+   ngspice's unwrapped phase put the CMFB margin 360 deg high, so margins are
+   brought back into range. Vectors were lost across separate noise runs, so the
+   deck keeps values as strings between analyses.
+
+4. Second integrator, comparator, DAC and bias
+==============================================
+
+4.1 SR latch hysteresis
+   Driving the NAND SR latch straight from the StrongARM gave over 1 mV of
+   hysteresis, because the NAND input load depends on the latch state. Two
+   inverters now buffer each latch output.
+
+4.2 Standard PMOS at -20 C
+   The standard PMOS needs 1.2 V or more at -20 C, and int2_ota locked up there.
+   Every PMOS in int2_ota and bias is low-threshold.
+
+4.3 int2_ac dead operating point
+   An inductor DC path from outputs to inputs gave a solution with every node at
+   0 V at -20 C. A 10 Mohm DC path replaces it, so R2 holds the input common mode.
+
+4.4 Metastable decision stalled by the time step
+   With 1 ns trapezoidal steps the 1 uV decision took 17 ns and the ramp
+   threshold moved by 0.4 mV. Breakpoints every cycle and a 50 ps step limit in
+   the timing run fixed it.
+
+4.5 Retiming flip-flop flipped by ringing
+   Trapezoidal ringing and slow edges on the delayed clock flipped the slave
+   latch of the retiming flip-flop in the comparator bench. The bench uses Gear
+   integration, and two more inverters sharpen the delayed clock.
+
+4.6 Latch offset against regeneration
+   Latch devices of L = 0.3 for lower offset gave tau = 0.30 ns at ss_cold. They
+   were returned to W = 4, L = 0.15.
+
+4.7 Retiming flip-flops flipping at the delayed clock edge
+   Under the kit's compatibility mode (ngbehavior hsa, as in sign-off runs) the
+   transmission-gate slave latch and its keeper fell together within one time
+   step at the falling delayed-clock edge, so Q rose with no decision behind it.
+   Three of eight comparator mismatch samples failed this way, and in the whole
+   modulator DOUT and DOUTB from the two separate flip-flops were not
+   complementary (their mean levels summed to 1.64 V, not 1.8 V), which pulled
+   every ones-density 0.01 to 0.04 low. One NAND SR latch gated by the delayed
+   clock now gives both outputs. All eight samples decide, and the tt densities
+   moved to within 0.008 of ideal (modulator bench, tt, vin -0.45, 0 and 0.45).
