@@ -7,14 +7,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
-.PHONY: setup modulator coefficients pytest signoff test injected crossings clean
+.PHONY: setup modulator coefficients pytest signoff test injected clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
 	bash .ci/setup
 
 # ---- Main job -----------------------------------------------------------------
-modulator:
+modulator: setup
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.45
 
 coefficients:
@@ -33,7 +33,8 @@ signoff:
 	  echo "== $$config"; $(SIGNOFF) run $$config; \
 	done
 
-test: pytest signoff
+test: setup
+	$(MAKE) pytest signoff
 
 clean:
 	rm -rf build

@@ -124,6 +124,11 @@ set vos_text = "$&vos_mv"
 set iavg_text = "$&i_avg_ua"
 alter vsel dc = 1
 alter voff dc = $vth_text
+
+* A 1 uV input leaves under 10 uV between the latch inputs, below the node
+* tolerance at the default reltol, where the latch then repeats its last
+* decision. The timing run is solved to 1e-6.
+option reltol=1e-6 vntol=1e-9
 tran 10p 3.25u 0 50p
 
 let vh = $vh_text

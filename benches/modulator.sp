@@ -39,6 +39,15 @@ rph1    ph1_s  ph1  1k
 vph2_s  ph2_s  0  pulse(0 {vdd} {8.5*tclk+20n+ph_shift*tclk} 1n 1n {8*tclk-41n} {16*tclk})
 rph2    ph2_s  ph2  1k
 
+* ---- Time grid -----------------------------------------------------------------------------
+* The comparator's retiming latch moves on its delayed clock, 13 to 23 ns after
+* each clock edge, and no source marks that edge. A 14 ns step across it left
+* the latch at its metastable point, both outputs low, for a whole half cycle.
+* Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the steps
+* short there, for 1.5 times the run time.
+vgrid   grid   0  pwl(0n 0 9n 0 12n 0 15n 0 18n 0 21n 0 24n 0 27n 0 30n 0 {tclk/2} 0) r=0
+rgrid   grid   0  1meg
+
 * ---- Parameter probes ----------------------------------------------------------------------
 vprobe_vin  probe_vin  0  {vin}
 rprobe_vin  probe_vin  0  1meg
@@ -54,7 +63,7 @@ cdoutb  doutb 0  20f
 .options klu reltol=2e-3 abstol=1e-10
 
 .control
-save v(probe_vin) v(dout) v(vdd) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.sp) v(xdut.sn) v(vcm)
+save v(probe_vin) v(dout) v(doutb) v(vdd) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.sp) v(xdut.sn) v(vcm)
 tran 1n 225u 0 20n uic
 
 * ---- Density ---------------------------------------------------------------------------------
@@ -64,6 +73,13 @@ let ones_density = dout_avg / vdd_avg
 let vin_set = v(probe_vin)[0]
 let ideal = (1 + vin_set/0.9) / 2
 let density_error = abs(ones_density - ideal)
+
+* ---- Output conflict ------------------------------------------------------------------------
+* DOUT and DOUTB are complementary but for a gate delay at each edge, so a long
+* time with both high or both low is a fault of the retiming latch.
+let conflict = abs(v(dout) + v(doutb) - v(vdd)) gt 0.5 * v(vdd)
+meas tran conflict_s integ conflict from=25u to=225u
+let conflict_ns = conflict_s * 1e9
 
 * ---- Start-up ------------------------------------------------------------------------------
 let cm1 = abs((v(xdut.o1p) + v(xdut.o1n))/2 - v(vcm))
@@ -86,6 +102,7 @@ let vx_mean_uv = abs(vx_avg) * 1e6
 
 echo "ones_density = $&ones_density"
 echo "density_error = $&density_error"
+echo "conflict_ns = $&conflict_ns"
 echo "startup_us = $&startup_us"
 echo "power_mw = $&power_mw"
 echo "v2_peak_mv = $&v2_peak_mv"

@@ -145,3 +145,70 @@ The second round is listed in the following table.
      - The offset bench measures the mean differential current into osota's
        inputs and adds it times Rin to vos_mod_uv.
      - project row offset_modulator
+
+3. Status of the cases
+======================
+
+The state of each case after the whole sign-off run at tt, ss_cold and ff_hot
+on the schematic is given in the following table. Figures are the worst of the
+row's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 52
+
+   * - id
+     - status
+     - evidence
+   * - DR1
+     - fixed in the loop
+     - tests/test_coefficients.py passes. The SNDR row waits for the model.
+   * - DR2
+     - built, open
+     - Two nulling amplifiers in ping-pong share Chm. gating_0p5625 prints
+       24.9 uV at tt, but the figure moves with the solver tolerance by more
+       than the limit, so its resolution is on the pending list.
+   * - DR3
+     - fixed
+     - Chn is 8 pF a side. The noise estimate is 21.5 to 26.7 uVrms, and the
+       ff_hot figure misses 25 uVrms and is on the pending list.
+   * - DR4
+     - fixed
+     - offset_injected 35.0 uV worst (ss_cold, both sources -10 mV).
+   * - DR5
+     - fixed
+     - subpath_stability under 1e-5 uV at every corner.
+   * - DR6
+     - partly
+     - Every bench has its time-out. A modulator run takes 4.8 to 5.4 CPU
+       minutes with the preamplified comparator and the time grid at the
+       retiming edge, over the 4 planned.
+   * - DR7
+     - fixed
+     - int2_gbw 32.6 MHz worst (ss_cold, 85 C), int2_pm 61.9 deg worst.
+   * - DR8
+     - fixed
+     - int2_swing 553 mV worst (ff_hot), 322 mV at tt and 144 mV at ss_cold.
+   * - DR9
+     - fixed
+     - comparator_delay 22.5 ns and comparator_resolve 1.1 ns worst (ss_cold).
+   * - R1
+     - open, listed
+     - The handover is in phase_drv, and gating_0p45 prints 3.2 to 23.0 uV over
+       the four alignments at tt. The same case read 21.7, 1.0 and 31.3 uV at
+       reltol 2e-3, 1e-3 and 2e-4, so the figure is not yet evidence, and the
+       pending key gating_resolution holds the case.
+   * - R2
+     - fixed
+     - comparator_offset 0 to 0.9 mV over 24 samples.
+   * - R3
+     - fixed
+     - dac_offset 0.15 to 4.85 uV over 24 samples.
+   * - R4
+     - open, listed
+     - offset_modulator 0.67 to 32.96 uV over 24 samples. One sample at tt is
+       over the 32 uV share and is on the pending list.
+   * - R5
+     - fixed
+     - the offset bench adds Rin times the mean kick current into vos_mod_uv,
+       which offset_modulator holds.

@@ -30,8 +30,8 @@ charge injection on Chn times alpha2, and the          3 uV      6 uV      offse
 difference between the two amplifiers' residuals
 charge sharing of each nulling output node at its      3 uV      6 uV      offset_injected, opposite
 phase change                                                               signs
-gating residual of the ping-pong pair                  2 uV      4 uV      gating rows of the
-                                                                           modulator bench
+gating residual of the ping-pong pair                  2 uV      4 uV      gating rows, not yet
+                                                                           resolved by the bench
 hold droop by junction leakage at 85 C                 0.5 uV    1 uV      drift
 switch-kick current into the summing node times Rin    n/a       5 uV      offset (ikick_na)
 comparator offset times Rin/Rres, 1 mV at most         n/a       8 uV      comparator (vos_mv)
@@ -103,11 +103,12 @@ block               budget      measured by
 ==================  ==========  ==================================
 ota_main            0.50 mA     ota_ac (idd_ma)
 null_amp, two       0.36 mA     null_ac (idd_ma, one amplifier)
-int2_ota            0.30 mA     int2_ac (idd_ma)
+int2_ota            0.40 mA     int2_ac (idd_ma)
 comparator          0.04 mA     comparator (i_avg_ua)
 bias                0.06 mA     not measured alone
 phase_drv, dac      0.02 mA     not measured alone
-total               1.28 mA     modulator (power_mw)
+total               1.38 mA     modulator (power_mw)
 ==================  ==========  ==================================
 
-The total, 2.30 mW at 1.8 V, leaves 15% margin.
+The total, 2.48 mW at 1.8 V, leaves 8% margin. The modulator bench measures
+2.12 mW at tt.

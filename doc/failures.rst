@@ -35,8 +35,8 @@ Each entry gives what failed, its cause and the fix.
    second integrator's outputs by 120 to 180 mV of common mode at every clock
    edge, so the start-up row (common mode within 50 mV of VCM) never settled. A
    10 kohm series resistor only halved the kick at the integrator and left
-   -290 mV at the comparator's input. The comparator gets a static preamplifier
-   that isolates its inputs.
+   -290 mV at the comparator's input. The comparator got a static preamplifier
+   that isolates its inputs, and start-up now takes 0.25 to 0.70 us.
 
 2. Offset-stabilized OTA
 ========================
@@ -137,3 +137,38 @@ Each entry gives what failed, its cause and the fix.
    every ones-density 0.01 to 0.04 low. One NAND SR latch gated by the delayed
    clock now gives both outputs. All eight samples decide, and the tt densities
    moved to within 0.008 of ideal (modulator bench, tt, vin -0.45, 0 and 0.45).
+
+4.8 Second integrator margin with the preamplified comparator
+   The comparator's preamplifier pair (360 um2 a side) loads the second
+   integrator's outputs, and int2_pm fell to 48 deg at ff_hot and -20 C (five of
+   six corner and temperature cases under 60 deg). A larger Rc only lowered the
+   margin. The output stage went from 100 to 150 uA a side and Cc from 1.0 to
+   1.2 pF, which gives 61.9 deg at ff_hot and -20 C and a GBW of 32.6 MHz at
+   ss_cold and 85 C (int2_ac bench).
+
+4.9 Latch decisions at 1 uV set by the solver tolerance
+   At ff_hot the 1 uV cycles of the comparator bench both repeated the previous
+   decision, so neither moved Q and the run failed. The preamplifier delivered
+   +8 and -8 uV to the latch, well below the node tolerance of the default
+   reltol (1e-3 of 1.8 V). Solved to reltol 1e-6, the same cycles follow the
+   input sign. The bench's timing run now uses that tolerance.
+
+1.5 Retiming latch left metastable by long time steps
+   With the gated NAND latch the tt densities still read 0.2453, 0.4870 and
+   0.7408, and int2 swing reached 965 mV at ff_hot. In 28 places over the window
+   a 14 ns step across the delayed-clock edge left the latch at its metastable
+   point, both outputs near 0.84 V and DOUT and DOUTB both low, for a whole half
+   cycle. Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the
+   steps short there. The densities became 0.2499, 0.5000 and 0.7519 at tt and
+   0.7500 at ff_hot, and the bench prints conflict_ns, the time with both outputs
+   equal, which the project row retiming_conflict holds. A run takes about
+   5.5 CPU minutes.
+
+1.6 Gating residual below the solver's resolution
+   The mean main-OTA input vx_mean_uv at +0.45 V and the second alignment read
+   21.7 uV at reltol 2e-3, 1.0 uV at 1e-3 and 31.3 uV at 2e-4 (14 CPU minutes),
+   all three before the time grid of 1.5. With the grid, tt gave 26.3, 0.6 and
+   3.2 uV at -0.45, 0 and +0.45 V.
+   The node tolerance at any affordable reltol is far above the 25 uV limit, so
+   the figure does not converge. The gating rows are still printed, and their
+   resolution is on the pending list.

@@ -23,10 +23,10 @@ xm4    o1p   cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=2  ad=
 
 * ---- Second stage ------------------------------------------------------------
 
-xm5    OUTP  o1n   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=40   l=1    nf=10 ad=5.8   as=6.96  pd=42.9  ps=51.48  $ 100 uA, gm near 1 mS for the second pole
-xm6    OUTN  o1p   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=40   l=1    nf=10 ad=5.8   as=6.96  pd=42.9  ps=51.48  $ as xm5
-xm7    OUTP  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=40   l=2    nf=20 ad=5.8   as=6.38  pd=45.8  ps=50.38  $ 10 units, 100 uA down to 0.3 V
-xm8    OUTN  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=40   l=2    nf=20 ad=5.8   as=6.38  pd=45.8  ps=50.38  $ as xm7
+xm5    OUTP  o1n   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=15 ad=8.7   as=10.44 pd=64.35 ps=77.22  $ 150 uA, gm near 1.4 mS puts the second pole past the comparator preamplifier load
+xm6    OUTN  o1p   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=60   l=1    nf=15 ad=8.7   as=10.44 pd=64.35 ps=77.22  $ as xm5
+xm7    OUTP  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=60   l=2    nf=30 ad=8.7   as=9.28  pd=68.7  ps=73.28  $ 15 units, 150 uA down to 0.3 V
+xm8    OUTN  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=60   l=2    nf=30 ad=8.7   as=9.28  pd=68.7  ps=73.28  $ as xm7
 
 * ---- Common-mode feedback ----------------------------------------------------
 
@@ -50,8 +50,8 @@ cw_vcms vcms VSS  5f
 * crossover, where it offsets the pole of the feedback network at the input.
 xrc1   o1n   ncp   VSS      sky130_fd_pr__res_high_po w=1 l=20  $ about 6.7 kohm
 xrc2   o1p   ncn   VSS      sky130_fd_pr__res_high_po w=1 l=20
-xcc1   ncp   OUTP           sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, GBW near 50 MHz at tt
-xcc2   ncn   OUTN           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc1   ncp   OUTP           sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7  $ 1.2 pF, 62 deg at ff -20 C and 32 MHz at ss 85 C
+xcc2   ncn   OUTN           sky130_fd_pr__cap_mim_m3_1 w=24.7 l=24.7
 * bottom plates of Cc on the outputs, met3 to substrate
 cb_cc1 OUTP  VSS  20f
 cb_cc2 OUTN  VSS  20f
