@@ -110,7 +110,9 @@ analysis. (*) The gating rows' figure vx_mean_uv moves with the solver
 tolerance by more than its limit (doc/failures.rst, 1.6), so these rows are
 printed but their resolution stays on the pending list. The drift row runs
 without mismatch, so its bench puts 4 mV in series with the main and nulling
-pairs in place of a mismatch draw.
+pairs in place of a mismatch draw. The comparator's 1 uV decisions are taken at
++/-1 uV about the threshold that a ramp of 0.1 mV steps finds, so the slower of
+the two runs at an overdrive of 0.1 mV or less, not exactly 1 uV.
 
 ## 3. Commands
 
