@@ -8,7 +8,7 @@ comparator: decision time, fixed delay, current and offset
 .param tfirst = 50n
 
 * Gear integration, because trapezoidal ringing on the small latch nodes
-* flipped the retiming flip-flop at a clock edge now and then.
+* flipped an earlier retiming flip-flop at a clock edge now and then.
 .options method=gear
 
 * ---- Supplies -----------------------------------------------------------------

@@ -58,8 +58,8 @@ cdout   dout  0  20f
 cdoutb  doutb 0  20f
 
 * ---- Solver ---------------------------------------------------------------------------------
-* KLU and a 2e-3 tolerance hold a run near 3.7 CPU minutes; reltol=1e-3 takes
-* 6.3 minutes and moves the density by 0.004
+* KLU and a 2e-3 tolerance hold a run near 5 CPU minutes. Tighter tolerances
+* cost more and move the densities by a few thousandths.
 .options klu reltol=2e-3 abstol=1e-10
 
 .control

@@ -111,4 +111,4 @@ total               1.38 mA     modulator (power_mw)
 ==================  ==========  ==================================
 
 The total, 2.48 mW at 1.8 V, leaves 8% margin. The modulator bench measures
-2.12 mW at tt.
+2.12 mW at tt in the sign-off run that CI makes.

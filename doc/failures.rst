@@ -21,14 +21,17 @@ Each entry gives what failed, its cause and the fix.
    The first modulator deck (reltol 1e-3, 5 ns step limit, sparse solver) had not
    finished 225 us after 8 minutes. A 20 us section took 55 s, with 70% of the
    time in device evaluation of about 520 MOSFETs. KLU, a 20 ns step limit and
-   reltol 2e-3 with abstol 1e-10 bring a run to about 3.7 CPU minutes. At
-   reltol 1e-3 the same run takes 6.3 minutes, and the density moves by 0.004.
+   reltol 2e-3 with abstol 1e-10 brought a run to about 3.7 CPU minutes. At
+   reltol 1e-3 the same run took 6.3 minutes, and the density moved by 0.004.
+   These figures are from the modulator bench at tt before the comparator got
+   its preamplifier.
 
 1.3 Second integrator phase margin with the real network
    With Rz = 54 kohm, Ci2 = 11.2 pF and a bottom-plate estimate of 0.1 fF/um2,
    int2_pm fell to 47.5 deg. The estimate was three times the kit's met3 area
    capacitance (12.4 aF/um2 in its Magic technology). With the kit's figure the
-   Rz/Ci2 node carries 70 fF, and the margin is 66 deg at tt and 61 deg at ff_hot.
+   Rz/Ci2 node carries 70 fF, and the margin was 66 deg at tt and 61 deg at
+   ff_hot (int2_ac, with the first-cut comparator as load; see 4.8).
 
 1.4 Comparator kickback on the second integrator
    In the whole modulator the StrongARM input pair (32 um a side) kicked the
@@ -36,7 +39,30 @@ Each entry gives what failed, its cause and the fix.
    edge, so the start-up row (common mode within 50 mV of VCM) never settled. A
    10 kohm series resistor only halved the kick at the integrator and left
    -290 mV at the comparator's input. The comparator got a static preamplifier
-   that isolates its inputs, and start-up now takes 0.25 to 0.70 us.
+   that isolates its inputs, and start-up now takes 0.05 to 0.73 us (modulator
+   bench, whole sign-off run).
+
+1.5 Retiming latch left metastable by long time steps
+   With the gated NAND latch the tt densities still read 0.2453, 0.4870 and
+   0.7408, and int2 swing reached 965 mV at ff_hot (modulator bench, whole
+   sign-off run). In 28 places over the window
+   a 14 ns step across the delayed-clock edge left the latch at its metastable
+   point, both outputs near 0.84 V and DOUT and DOUTB both low, for a whole half
+   cycle. Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the
+   steps short there. The densities became 0.2499, 0.5000 and 0.7519 at tt and
+   0.7500 at ff_hot, and the bench prints conflict_ns, the time with both outputs
+   equal, which the project row retiming_conflict holds (modulator bench,
+   whole sign-off run). A run takes 4.8 to 5.4 CPU minutes.
+
+1.6 Gating residual below the solver's resolution
+   The mean main-OTA input vx_mean_uv at +0.45 V and the second alignment read
+   21.7 uV at reltol 2e-3, 1.0 uV at 1e-3 and 31.3 uV at 2e-4 (14 CPU minutes),
+   from the sign-off deck rerun with only reltol changed, all three before the
+   time grid of 1.5. With the grid, tt gave 26.3, 0.6 and
+   3.2 uV at -0.45, 0 and +0.45 V (modulator bench, whole sign-off run). The
+   node tolerance at any affordable reltol is far above the 25 uV limit, so
+   the figure does not converge. The gating rows are still printed, and their
+   resolution is on the pending list.
 
 2. Offset-stabilized OTA
 ========================
@@ -49,12 +75,12 @@ Each entry gives what failed, its cause and the fix.
 2.2 Main OTA offset and charge sharing
    With L = 1 current-source units the main OTA had 2.6 mV of offset, which put
    Chm 86 mV from the Chn level, and the charge shared at each phase change left
-   55 uV in one sample. Four times the gate area at the same W/L shrank the
-   offset. The CMFB margin fell from about 80 deg to 57 to 65 deg.
+   55 uV in one sample (offset bench). Four times the gate area at the same W/L shrank the
+   offset. The CMFB margin fell from about 80 deg to 57 to 65 deg (ota_ac).
 
 2.3 Misleading UGF with a large nulling resistor
    A nulling resistor of l = 6 flattened the loop gain near 0 dB and gave a high
-   UGF figure. Rz of l = 4 with Cc of 30 x 30 um restored a clean crossing.
+   UGF figure in ota_ac. Rz of l = 4 with Cc of 30 x 30 um restored a clean crossing.
 
 2.4 Offset figures moving with the time step
    At the default reltol the offset figures moved by several microvolts with the
@@ -67,7 +93,8 @@ Each entry gives what failed, its cause and the fix.
 3.1 Switch resistance at ss_cold
    Standard-threshold complementary switches were 76 kohm near mid-rail at
    ss_cold, because both devices barely conduct at 0.9 V from 1.7 V.
-   Low-threshold devices give 3.6 kohm.
+   Low-threshold devices give 3.6 kohm. Both figures come from a run of the
+   switch alone that is not kept in the project.
 
 3.2 PMOS current sources in triode
    PMOS sources of W/L = 2 sat at the edge of triode and railed the boosters. The
@@ -76,7 +103,8 @@ Each entry gives what failed, its cause and the fix.
 3.3 CMFB in triode at ss_cold
    Standard-threshold CMFB diodes left the CMFB pairs in triode at ss_cold
    (output common mode 1.24 V, A2 59 dB, margin 16 deg). Low-threshold diodes and
-   sources fixed it (0.906 V, 86 deg).
+   sources fixed it (0.906 V, 86 deg). Both sets of figures are from null_ac at
+   ss_cold.
 
 3.4 Booster tail starved at ss_cold
    A standard-threshold level-shift follower starved the PMOS-cascode booster's
@@ -85,12 +113,13 @@ Each entry gives what failed, its cause and the fix.
 3.5 Nulling amplifier noise
    The first cut had 28 to 32 nV/rtHz, because current sources sized for headroom
    had high gm. Resistor-degenerated sinks and sources and a 40 uA main tail gave
-   12 nV/rtHz at -20 C. It is still 16.9 nV/rtHz at 85 C against 13, which the
-   noise row absorbs (23.2 uVrms against 25).
+   12 nV/rtHz at -20 C. It is still 16.9 nV/rtHz at 85 C against 13 (null_ac).
+   The noise bench gives 23.2 uVrms at tt and 26.7 uVrms at ff_hot against 25,
+   so the row is on the pending list.
 
 3.6 A2 at ff_hot
    A2 was 88 dB at ff_hot and 85 C. Longer booster inputs and loads raised it to
-   96 dB.
+   96 dB (null_ac).
 
 3.7 Bench faults in null_ac
    ngspice's unwrapped phase put the CMFB margin 360 deg high, so margins are
@@ -102,7 +131,7 @@ Each entry gives what failed, its cause and the fix.
 
 4.1 SR latch hysteresis
    Driving the NAND SR latch straight from the StrongARM gave over 1 mV of
-   hysteresis, because the NAND input load depends on the latch state. Two
+   hysteresis in the comparator bench, because the NAND input load depends on the latch state. Two
    inverters now buffer each latch output.
 
 4.2 Standard PMOS at -20 C
@@ -115,7 +144,7 @@ Each entry gives what failed, its cause and the fix.
 
 4.4 Metastable decision stalled by the time step
    With 1 ns trapezoidal steps the 1 uV decision took 17 ns and the ramp
-   threshold moved by 0.4 mV. Breakpoints every cycle and a 50 ps step limit in
+   threshold moved by 0.4 mV (comparator bench). Breakpoints every cycle and a 50 ps step limit in
    the timing run fixed it.
 
 4.5 Retiming flip-flop flipped by ringing
@@ -125,7 +154,7 @@ Each entry gives what failed, its cause and the fix.
 
 4.6 Latch offset against regeneration
    Latch devices of L = 0.3 for lower offset gave tau = 0.30 ns at ss_cold. They
-   were returned to W = 4, L = 0.15.
+   were returned to W = 4, L = 0.15 (comparator bench).
 
 4.7 Retiming flip-flops flipping at the delayed clock edge
    Under the kit's compatibility mode (ngbehavior hsa, as in sign-off runs) the
@@ -134,7 +163,7 @@ Each entry gives what failed, its cause and the fix.
    Three of eight comparator mismatch samples failed this way, and in the whole
    modulator DOUT and DOUTB from the two separate flip-flops were not
    complementary (their mean levels summed to 1.64 V, not 1.8 V), which pulled
-   every ones-density 0.01 to 0.04 low. One NAND SR latch gated by the delayed
+   every ones-density 0.01 to 0.04 low (modulator bench at tt and ss_cold). One NAND SR latch gated by the delayed
    clock now gives both outputs. All eight samples decide, and the tt densities
    moved to within 0.008 of ideal (modulator bench, tt, vin -0.45, 0 and 0.45).
 
@@ -152,23 +181,3 @@ Each entry gives what failed, its cause and the fix.
    +8 and -8 uV to the latch, well below the node tolerance of the default
    reltol (1e-3 of 1.8 V). Solved to reltol 1e-6, the same cycles follow the
    input sign. The bench's timing run now uses that tolerance.
-
-1.5 Retiming latch left metastable by long time steps
-   With the gated NAND latch the tt densities still read 0.2453, 0.4870 and
-   0.7408, and int2 swing reached 965 mV at ff_hot. In 28 places over the window
-   a 14 ns step across the delayed-clock edge left the latch at its metastable
-   point, both outputs near 0.84 V and DOUT and DOUTB both low, for a whole half
-   cycle. Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the
-   steps short there. The densities became 0.2499, 0.5000 and 0.7519 at tt and
-   0.7500 at ff_hot, and the bench prints conflict_ns, the time with both outputs
-   equal, which the project row retiming_conflict holds. A run takes about
-   5.5 CPU minutes.
-
-1.6 Gating residual below the solver's resolution
-   The mean main-OTA input vx_mean_uv at +0.45 V and the second alignment read
-   21.7 uV at reltol 2e-3, 1.0 uV at 1e-3 and 31.3 uV at 2e-4 (14 CPU minutes),
-   all three before the time grid of 1.5. With the grid, tt gave 26.3, 0.6 and
-   3.2 uV at -0.45, 0 and +0.45 V.
-   The node tolerance at any affordable reltol is far above the 25 uV limit, so
-   the figure does not converge. The gating rows are still printed, and their
-   resolution is on the pending list.

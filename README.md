@@ -52,13 +52,14 @@ table.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/mote_nuller.toml`
-at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and
+The figures below come from the whole `signoff run signoff/mote_nuller.toml`
+that `bash .ci/run` makes on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and
 ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch samples where
 a row asks for them. Every figure is from the schematic with estimated wire
 loads. No block is drawn yet, so no figure comes from an extracted layout or
-from the model. Each figure is the worst over the row's runs, at the corner
-given.
+from the model. The runs at the crossings of the ranges (slow and cold, fast
+and hot at low supply) have not been made. Each figure is the worst over the
+row's runs, at the corner given.
 
 The specification's rows are listed in the following table.
 
@@ -150,9 +151,10 @@ wall time of its runs within the whole sign-off run, 8 in parallel).
 | comparator      | 76 s           | 27                       |
 | modulator       | 4.8 to 5.4 min | 10                       |
 
-The whole sign-off run took 12.1 minutes of wall time and 94 CPU minutes on
-8 cores. On 2 cores it needs about 47 minutes, over the 30 minutes that CI aims
-at, and a modulator run is over the 4 CPU minutes planned for it.
+`bash .ci/run` on a clean clone took 13.0 minutes of wall time and 100 CPU
+minutes on 8 cores. It was not run on 2 cores, where the CPU time alone gives
+about 50 minutes, over the 30 minutes that CI aims at. A modulator run is over
+the 4 CPU minutes planned for it.
 
 ## 5. Open items
 
