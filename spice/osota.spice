@@ -15,7 +15,19 @@ xnullb  BIP   BIN   BHP   BHN   BOP   BON   VCM  IB_NULLB VDD VSS  null_amp
 
 * ---- Phase drivers ------------------------------------------------------------
 
-xphase  PH1 PH2 AZA AZAB AZB AZBB CRA CRAB CRB CRBB VDD VSS  phase_drv
+xphase  PH1 PH2 AZA AZAB AZB AZBB CRA CRAB CRB CRBB PCA PCAB PCB PCBB VDD VSS  phase_drv
+
+* ---- Output precharge ---------------------------------------------------------
+
+* The incoming amplifier's outputs are brought to the Chm level in the gap
+* before they join Chm. Without this each handover shares the output nodes'
+* charge with Chm, which the loop can only cancel through a standing input error.
+xpre    HMP   HMN   PRP   PRN   IB_MAIN  VDD VSS  pre_buf
+
+xsapp   AOP   PRP   PCA   PCAB  VDD VSS  az_switch
+xsapn   AON   PRN   PCA   PCAB  VDD VSS  az_switch
+xsbpp   BOP   PRP   PCB   PCBB  VDD VSS  az_switch
+xsbpn   BON   PRN   PCB   PCBB  VDD VSS  az_switch
 
 * ---- Amplifier A switches -----------------------------------------------------
 
@@ -67,6 +79,8 @@ cw_bhp  BHP   VSS  8f
 cw_bhn  BHN   VSS  8f
 cw_hmp  HMP   VSS  15f
 cw_hmn  HMN   VSS  15f
+cw_prp  PRP   VSS  6f
+cw_prn  PRN   VSS  6f
 cw_inp  INP   VSS  20f
 cw_inn  INN   VSS  20f
 

@@ -2,7 +2,7 @@
 * phase_drv.spice    auto-zero and correction phase drivers
 * ------------------------------------------------------------------------------
 
-.subckt phase_drv PH1 PH2 AZA AZAB AZB AZBB CRA CRAB CRB CRBB VDD VSS
+.subckt phase_drv PH1 PH2 AZA AZAB AZB AZBB CRA CRAB CRB CRBB PCA PCAB PCB PCBB VDD VSS
 
 * ---- Input buffers -----------------------------------------------------------
 xm1n    ph1_bar     PH1         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
@@ -122,5 +122,63 @@ xm34n   CRB         crb_bar     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.1
 xm34p   CRB         crb_bar     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
 xm35n   CRBB        crb_pass    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xm35p   CRBB        crb_pass    VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+
+* ---- Precharge windows -------------------------------------------------------
+* PCA is high only while both phases are low and amplifier A is connected to
+* neither its hold capacitors nor Chm. Taking AZA and CRA themselves keeps
+* the window inside the gap whatever the driver delays are. The phase pins
+* are taken before their buffers, so that PCA falls well before CRA rises.
+xm40p1  pca_m1      PH1         VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm40p2  pca_m2      PH2         pca_m1  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm40p3  pca_m3      AZA         pca_m2  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm40p4  pca_nor     CRA         pca_m3  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm40n1  pca_nor     PH1         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm40n2  pca_nor     PH2         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm40n3  pca_nor     AZA         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm40n4  pca_nor     CRA         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+xm41p1  pcb_m1      PH1         VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm41p2  pcb_m2      PH2         pcb_m1  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm41p3  pcb_m3      AZB         pcb_m2  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm41p4  pcb_nor     CRB         pcb_m3  VDD  sky130_fd_pr__pfet_01v8  w=2.4  l=0.15  ad=0.696  as=0.696  pd=5.38  ps=5.38
+xm41n1  pcb_nor     PH1         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm41n2  pcb_nor     PH2         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm41n3  pcb_nor     AZB         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm41n4  pcb_nor     CRB         VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* The four-high stack is weak, so two inverters drive the output pair
+xm39n   pca_inv     pca_nor     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm39p   pca_inv     pca_nor     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm39bn  pca_int     pca_inv     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm39bp  pca_int     pca_inv     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+xm42n   pca_bar     pca_int     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm42p   pca_bar     pca_int     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm43n   pca_int     VDD         pca_pass  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm43p   pca_int     VSS         pca_pass  VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm43kn  pca_pass    pca_bar     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
+xm43kp  pca_pass    pca_bar     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm44kn  pca_bar     pca_pass    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
+xm44kp  pca_bar     pca_pass    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm44n   PCA         pca_bar     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm44p   PCA         pca_bar     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+xm45n   PCAB        pca_pass    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm45p   PCAB        pca_pass    VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+
+xm38n   pcb_inv     pcb_nor     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm38p   pcb_inv     pcb_nor     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm38bn  pcb_int     pcb_inv     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm38bp  pcb_int     pcb_inv     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+xm46n   pcb_bar     pcb_int     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm46p   pcb_bar     pcb_int     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm47n   pcb_int     VDD         pcb_pass  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xm47p   pcb_int     VSS         pcb_pass  VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm47kn  pcb_pass    pcb_bar     VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
+xm47kp  pcb_pass    pcb_bar     VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm48kn  pcb_bar     pcb_pass    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=0.15  ad=0.174  as=0.174  pd=1.78  ps=1.78
+xm48kp  pcb_bar     pcb_pass    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.2  l=0.15  ad=0.348  as=0.348  pd=2.98  ps=2.98
+xm48n   PCB         pcb_bar     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm48p   PCB         pcb_bar     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
+xm49n   PCBB        pcb_pass    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xm49p   PCBB        pcb_pass    VDD   VDD  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58  ps=5.58
 
 .ends phase_drv
