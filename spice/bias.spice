@@ -23,10 +23,11 @@ xmcd   ncas     ncas  VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=4    nf=1  
 
 xmb1   n1       IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
 xmc1   IB_MAIN  ncas  n1    VSS sky130_fd_pr__nfet_01v8     w=8    l=1    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
-xmb2   n2       IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
-xmc2   IB_NULLA ncas  n2    VSS sky130_fd_pr__nfet_01v8     w=8    l=1    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
-xmb3   n3       IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
-xmc3   IB_NULLB ncas  n3    VSS sky130_fd_pr__nfet_01v8     w=8    l=1    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
+* The nulling amplifiers' bias pins sit as low as 0.25 V at ss_cold, which
+* leaves no room for a cascode. Both pins see the same voltage, so the two
+* amplifiers still get matched currents, and 0.25 V is the reference's own VDS.
+xmb2   IB_NULLA IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
+xmb3   IB_NULLB IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
 xmb4   n4       IREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
 xmc4   IB_INT2  ncas  n4    VSS sky130_fd_pr__nfet_01v8     w=8    l=1    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74
 

@@ -18,8 +18,8 @@ xmt1   tail1 nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=16   l=2    nf=8  ad=
 * 1.2 V or more at -20 C and leaves no headroom at 1.7 V.
 xm1    o1n   INP   tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ gm near 0.3 mS sets GBW with Cc
 xm2    o1p   INN   tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  nf=2  ad=1.45  as=2.9   pd=10.58 ps=21.16  $ as xm1
-xm3    o1n   cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16  $ 2 units of the CMFB diode, 20 uA, long for gain
-xm4    o1p   cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=2    nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16  $ as xm3
+xm3    o1n   cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48  $ 2 units of the CMFB diode, 20 uA; wide so VDSAT stays under the second stage's VSG at ff_hot
+xm4    o1p   cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    nf=4  ad=2.32  as=3.48  pd=18.32 ps=27.48  $ as xm3
 
 * ---- Second stage ------------------------------------------------------------
 
@@ -33,8 +33,8 @@ xm8    OUTN  nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=60   l=2    nf=30 ad=
 xmtc   tailc nb    VSS   VSS sky130_fd_pr__nfet_01v8     w=8    l=2    nf=4  ad=1.16  as=1.74  pd=9.16  ps=13.74  $ 2 units, 20 uA
 xmc1   cmfb  vcms  tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16  $ sensed common mode
 xmc2   cmref VCM   tailc VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=2  ad=0.58  as=1.16  pd=4.58  ps=9.16  $ same size as xmc1 so VCM and the sense weigh equally
-xmc3   cmfb  cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ diode that drives the first-stage loads
-xmc4   cmref cmref VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=2    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ balances xmc3
+xmc3   cmfb  cmfb  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32  $ diode that drives the first-stage loads
+xmc4   cmref cmref VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=2    nf=2  ad=1.16  as=2.32  pd=9.16  ps=18.32  $ balances xmc3
 
 * ---- Common-mode sense --------------------------------------------------------
 

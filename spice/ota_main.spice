@@ -15,7 +15,7 @@ xnnb   NB    NB    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=2   nf=2  ad=1.16
 xpnc   NC    IBIAS VDD VDD sky130_fd_pr__pfet_01v8     w=16  l=2   nf=2  ad=2.32 as=4.64 pd=16.6 ps=33.2
 xnnc   NC    NC    VSS VSS sky130_fd_pr__nfet_01v8     w=1.5 l=1   nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnpc   PC    NB    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=2   nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
-xppc   PC    PC    VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=1   nf=1  ad=0.58 as=0.58 pd=4.58 ps=4.58
+xppc   PC    PC    VDD VDD sky130_fd_pr__pfet_01v8     w=1.5 l=1   nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow, so the folding sources keep 60 mV over VDSAT at ss_cold
 
 * ---- Main input pair ----------------------------------------------------------
 
