@@ -127,19 +127,25 @@ xmdl4p cd    dl3   VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as
 
 * One NAND SR latch gated by the delayed clock gives Q and QB together, so the
 * two DAC inputs can never disagree for longer than one gate. qs settles about
-* 1 ns after CLK rises and holds until the next rising edge, and cd is high
-* only from 17 ns after CLK rises to 17 ns after it falls, so the latch moves
-* once a cycle, on cd rising. A transmission-gate master-slave pair here
-* flipped at the delayed edge in transient runs with the kit's compatibility
-* mode, and two of them let Q and QB disagree.
-xmgs1p gs    qs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate set, low while cd and qs are high
+* 1 ns after CLK rises, and the gate is open only while both cd and CLK are
+* high, from 17 ns after CLK rises until CLK falls. CLK closes it straight
+* from the pin, several gates before the StrongARM reset reaches the first SR
+* latch, so a decision still pending at the reset can no longer move Q half a
+* clock late. A transmission-gate master-slave pair here flipped at the delayed
+* edge in transient runs with the kit's compatibility mode, and two of them
+* let Q and QB disagree.
+xmgs1p gs    qs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate set, low while qs, cd and CLK are high
 xmgs2p gs    cd    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgs1n gs    qs    ga   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair, twice the unit width of 0.5
-xmgs2n ga    cd    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgs3p gs    CLK   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgs1n gs    qs    ga   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ series three, three times the unit width of 0.5
+xmgs2n ga    cd    gc   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmgs3n gc    CLK   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmgr1p gr    qsb   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate reset, the mirror image of gate set
 xmgr2p gr    cd    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgr1n gr    qsb   gb   VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgr2n gb    cd    VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgr3p gr    CLK   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgr1n gr    qsb   gb   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmgr2n gb    cd    gd   VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmgr3n gd    CLK   VSS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * held state, the same NAND pair as the first SR latch
 xmya1p y     gs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ y rises when gs falls
