@@ -52,6 +52,14 @@ let vout_cm = (v(outp) + v(outn))/2
 echo "idd_ma = $&idd_ma"
 echo "vout_cm = $&vout_cm"
 
+* ---- Input pair and booster tails --------------------------------------------
+let gm2_us = @m.xamp.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let margin_p = @m.xamp.xmbptp.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmbptp.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_n = @m.xamp.xmbptn.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmbptn.msky130_fd_pr__nfet_01v8[vdsat]
+let boost_tail_mv = 1e3*(margin_p + margin_n - abs(margin_p - margin_n))/2
+echo "gm2_us = $&gm2_us"
+echo "boost_tail_mv = $&boost_tail_mv"
+
 * ---- Main-input gain ---------------------------------------------------------
 alter @vinp[acmag] = 1
 ac dec 20 0.1 1g

@@ -22,12 +22,17 @@ xmpq    qbias      IBIAS      ps_pq      VDD  sky130_fd_pr__pfet_01v8      w=32 
 xrpq    VDD        ps_pq      VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmnq    qbias      qbias      ns_nq      VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xrnq    ns_nq      VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
+* The auxiliary and booster tails mirror a diode four times wider at the same
+* 5 uA. Their VDSAT falls to about 70 mV, which keeps them saturated at ss_cold.
+xmpt    tbias      IBIAS      ps_pt      VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
+xrpt    VDD        ps_pt      VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xmtd    tbias      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 
 * ---- Booster references ------------------------------------------------------
 * fold_ref sits 0.38 V below VDD and sets the drain voltage of the top sources.
 xrfold  VDD        fold_ref   VSS             sky130_fd_pr__res_high_po    w=1   l=234
 xmfr    fold_ref   nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmfrf   VDD        fold_ref   shift_ref  VSS  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmfrf   VDD        fold_ref   shift_ref  VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmfrs   shift_ref  nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 * sink_ref sits 0.4 V above VSS and sets the drain voltage of the bottom sinks.
 xmsr    sink_ref   IBIAS      ps_sr      VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
@@ -35,10 +40,11 @@ xrsr    VDD        ps_sr      VSS             sky130_fd_pr__res_high_po    w=1  
 xrsink  sink_ref   VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=246
 
 * ---- Input pair --------------------------------------------------------------
-* Weak inversion at 20 uA a side gives gm near 0.35 mS for the noise budget.
-* Low-threshold devices keep the tail above 0.3 V at ss_cold.
-xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
-xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
+* Weak inversion at 17.5 uA a side gives gm near 0.39 mS. The wide pair has
+* less white and flicker noise than a narrow one at the same gm. Low-threshold
+* devices keep the tail above 0.3 V at ss_cold.
+xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=96  l=1    nf=16 ad=13.92 as=15.66 pd=4.64  ps=17.22
+xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=96  l=1    nf=16 ad=13.92 as=15.66 pd=4.64  ps=17.22
 xmt1    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt2    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt3    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -46,22 +52,19 @@ xmt4    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4  
 xmt5    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt6    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt7    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmt8    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- Auxiliary pair ----------------------------------------------------------
-* Split tails with the degeneration resistor between the sources, so that no
-* bias current drops across it. The resistor sets alpha2 near 0.1.
-xmap    fold_p     AUXP       aux_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=4  ad=2.32  as=3.48  pd=1.16  ps=9.74
-xman    fold_n     AUXN       aux_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=4  ad=2.32  as=3.48  pd=1.16  ps=9.74
-xrdeg   aux_p      aux_n      VSS             sky130_fd_pr__res_high_po    w=1   l=125
-xmatp1  aux_p      qbias      ns_atp1    VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xratp1  ns_atp1    VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
-xmatp2  aux_p      qbias      ns_atp2    VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xratp2  ns_atp2    VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
-xmatn1  aux_n      qbias      ns_atn1    VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xratn1  ns_atn1    VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
-xmatn2  aux_n      qbias      ns_atn2    VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xratn2  ns_atn2    VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
+* One tail feeds the two halves of the degeneration resistor, so its noise is
+* common mode. Split tails would put their noise straight onto the folding
+* nodes. The resistor sets alpha2 near 0.1, and 20 mV at the input steers 60%
+* of the tail at ss_cold.
+xmap    fold_p     AUXP       aux_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
+xman    fold_n     AUXN       aux_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
+xrdgp   aux_p      aux_t      VSS             sky130_fd_pr__res_high_po    w=1   l=54
+xrdgn   aux_n      aux_t      VSS             sky130_fd_pr__res_high_po    w=1   l=54
+xmat1   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
+xmat2   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
+xmat3   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 
 * ---- Top sources -------------------------------------------------------------
 xmtp1   fold_p     IBIAS      ps_tp1     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
@@ -72,8 +75,6 @@ xmtp3   fold_p     IBIAS      ps_tp3     VDD  sky130_fd_pr__pfet_01v8      w=32 
 xrtp3   VDD        ps_tp3     VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtp4   fold_p     IBIAS      ps_tp4     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
 xrtp4   VDD        ps_tp4     VSS             sky130_fd_pr__res_high_po    w=1   l=122
-xmtp5   fold_p     IBIAS      ps_tp5     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtp5   VDD        ps_tp5     VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtpc1  fold_p     cmfb       ps_tpc1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
 xrtpc1  VDD        ps_tpc1    VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtpc2  fold_p     cmfb       ps_tpc2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
@@ -87,8 +88,6 @@ xmtn3   fold_n     IBIAS      ps_tn3     VDD  sky130_fd_pr__pfet_01v8      w=32 
 xrtn3   VDD        ps_tn3     VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtn4   fold_n     IBIAS      ps_tn4     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
 xrtn4   VDD        ps_tn4     VSS             sky130_fd_pr__res_high_po    w=1   l=122
-xmtn5   fold_n     IBIAS      ps_tn5     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtn5   VDD        ps_tn5     VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtnc1  fold_n     cmfb       ps_tnc1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
 xrtnc1  VDD        ps_tnc1    VSS             sky130_fd_pr__res_high_po    w=1   l=122
 xmtnc2  fold_n     cmfb       ps_tnc2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
@@ -108,22 +107,29 @@ xrskn   ns_skn     VSS        VSS             sky130_fd_pr__res_high_po    w=1  
 * ---- PMOS cascode boosters ---------------------------------------------------
 * An NMOS follower shifts the folding node down so that an NMOS pair can
 * sense it and still drive the cascode gate low enough. The follower is
-* low-threshold so that the pair tail stays in saturation at ss_cold.
-xmfsp   VDD        fold_p     shift_p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* low-threshold and wide, so the booster tail keeps about 60 mV over VDSAT at
+* ss_cold. It keeps the full 5 uA, because at 1 uA the shift node slewed after
+* every handover and offset_injected read 240 uV.
+xmfsp   VDD        fold_p     shift_p    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmfcp   shift_p    nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmbp1p  bpd_p      shift_ref  bpt_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
-xmbp2p  gate_pp    shift_p    bpt_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
-xmbptp  bpt_p      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmbp1p  bpd_p      shift_ref  bpt_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
+xmbp2p  gate_pp    shift_p    bpt_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
+xmbptp  bpt_p      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmbl1p  bpd_p      bpd_p      VDD        VDD  sky130_fd_pr__pfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmbl2p  gate_pp    bpd_p      VDD        VDD  sky130_fd_pr__pfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-xmfsn   VDD        fold_n     shift_n    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmfsn   VDD        fold_n     shift_n    VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmfcn   shift_n    nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xmbp1n  bpd_n      shift_ref  bpt_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
-xmbp2n  gate_pn    shift_n    bpt_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
-xmbptn  bpt_n      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+xmbp1n  bpd_n      shift_ref  bpt_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
+xmbp2n  gate_pn    shift_n    bpt_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
+xmbptn  bpt_n      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmbl1n  bpd_n      bpd_n      VDD        VDD  sky130_fd_pr__pfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
 xmbl2n  gate_pn    bpd_n      VDD        VDD  sky130_fd_pr__pfet_01v8      w=2   l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 0.2 pF on each booster output keeps the booster's crossover below the
+* folding-node pole. Without it the booster rang after every handover, and the
+* offset_injected runs took four times as long at tt.
+xcbp    gate_pp    VDD        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+xcbn    gate_pn    VDD        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
 * ---- NMOS cascode boosters ---------------------------------------------------
 * A low-threshold PMOS pair senses the sink drain near 0.4 V. Long loads and
