@@ -5,9 +5,12 @@
 """Write benches/osota_injected.spice from spice/osota.spice.
 
 osota_injected puts the source vos_main in series with the main OTA's INP
-and vos_null in series with each nulling amplifier's INP. osota_probed
-brings the sub-path nodes out as extra ports, so that a testbench can drive
-them with its own sources.
+and vos_null in series with each nulling amplifier's INP. osota_pulsed has
+the same sources and brings the sub-path nodes out as extra ports, so that a
+testbench can drive them with its own sources. osota_probed brings the same
+nodes out without the sources, and takes the main OTA's auxiliary inputs
+from ports of their own (MAUXP, MAUXN) in place of HMP and HMN, so that a
+testbench can break the sub-path loop between Chm and the auxiliary pair.
 """
 
 import argparse
@@ -22,6 +25,7 @@ TARGET = ROOT / "benches" / "osota_injected.spice"
 RULE = "* " + "-" * 78
 PORTS = "INP INN OUTP OUTN PH1 PH2 VCM IB_MAIN IB_NULLA IB_NULLB VDD VSS"
 PROBED = "HMP HMN AHP AHN BHP BHN AOP AON BOP BON"
+BREAK = "MAUXP MAUXN"
 OFFSETS = {"ota_main": "vos_main", "null_amp": "vos_null"}
 COUNTS = {"ota_main": 1, "null_amp": 2}
 
@@ -87,6 +91,33 @@ def injected_body(body):
     return out
 
 
+def moved(match):
+    """Keep the columns after the renamed nodes where they were."""
+    first = " " * max(1, len(match.group(2)) - 2)
+    second = " " * max(1, len(match.group(3)) - 2)
+    return match.group(1) + "MAUXP" + first + "MAUXN" + second
+
+
+def opened_body(body):
+    """Move the main OTA's auxiliary inputs from HMP, HMN to MAUXP, MAUXN."""
+    out = []
+    found = 0
+    for line in body:
+        if instance_model(line) != "ota_main":
+            out.append(line)
+            continue
+        found += 1
+        words = line.split()
+        if words[3:5] != ["HMP", "HMN"]:
+            raise NetlistError("main auxiliary inputs are not HMP HMN: "
+                               + " ".join(words[3:5]))
+        out.append(re.sub(r"^(\S+\s+\S+\s+\S+\s+)HMP(\s+)HMN(\s+)", moved, line))
+    if found != COUNTS["ota_main"]:
+        raise NetlistError("expected %d ota_main instances, found %d"
+                           % (COUNTS["ota_main"], found))
+    return out
+
+
 def probed_nodes_present(body):
     names = set()
     for line in body:
@@ -115,11 +146,18 @@ def generate(text):
     lines += injected
     lines += [".ends osota_injected", ""]
     lines += [
-        "* ---- osota with the sub-path nodes brought out " + "-" * 30,
+        "* ---- osota with injected offsets and the sub-path nodes out " + "-" * 17,
         "",
-        ".subckt osota_probed " + PORTS + " " + PROBED,
+        ".subckt osota_pulsed " + PORTS + " " + PROBED,
     ]
-    lines += body
+    lines += injected
+    lines += [".ends osota_pulsed", ""]
+    lines += [
+        "* ---- osota with the sub-path open at the main auxiliary pair " + "-" * 16,
+        "",
+        ".subckt osota_probed " + PORTS + " " + BREAK + " " + PROBED,
+    ]
+    lines += opened_body(body)
     lines += [".ends osota_probed", ""]
     return "\n".join(lines)
 

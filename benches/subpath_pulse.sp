@@ -6,13 +6,19 @@ subpath_pulse: osota offset after pulses at the sub-path nodes
 .include benches/osota_injected.spice
 
 .param vdd=1.8 vcm=0.9
+
+* The injected offsets hold Chm about 0.33 V and Chn about 0.1 V from VCM, so
+* the pulses land on a standing correction and not on a balanced circuit.
+.param vos_main=0.01 vos_null=-0.01
+
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
-.param nsettle=5 twidth=200n
+.param npre=5 nrec=6 twidth=200n band=5u
 .param tfirst={3.5*tclk-tgap}
-.param tstart={11.5*tclk+2*tper}
+.param tstart={11.5*tclk+npre*tper}
 .param tlast={tstart+19.27*tper+twidth+2*tedge}
-.param tavg={11.5*tclk+(22+nsettle)*tper} tstop={tavg+2*tper}
-.csparam tstep={tstep} tavg={tavg} tstop={tstop} tlast={tlast}
+.param tavg={tstart+(20+nrec)*tper} tstop={tavg+2*tper}
+.csparam tstep={tstep} tper={tper} tavg={tavg} tstop={tstop} tlast={tlast}
+.csparam tpre={tstart-2*tper} tstart={tstart} nrec={nrec} band={band}
 .param ihold=3u ihn=1.5u
 
 * The default reltol leaves about 1 mV of error at the outputs, which is
@@ -49,7 +55,7 @@ vkn     sumn   inn    0
 * ---- Device under test --------------------------------------------------------
 
 xdut    inp inn outp outn ph1 ph2 vcm ibm iba ibb vdd 0
-+       hmp hmn ahp ahn bhp bhn aop aon bop bon  osota_probed
++       hmp hmn ahp ahn bhp bhn aop aon bop bon  osota_pulsed
 
 * ---- Charge pulses ----------------------------------------------------------
 
@@ -86,27 +92,55 @@ cload   outp   outn   3p
 .ic v(bhp)={vcm} v(bhn)={vcm}
 
 .control
-save outp outn
+save outp outn hmp hmn bhp bhn
 tran $&tstep $&tstop
 let vod = v(outp)-v(outn)
+let vhm = v(hmp)-v(hmn)
+let vbh = v(bhp)-v(bhn)
 meas tran vout_mean avg vod from=$&tavg to=$&tstop
+meas tran vpre_mean avg vod from=$&tpre to=$&tstart
+meas tran hm_mean   avg vhm from=$&tavg to=$&tstop
+meas tran bh_mean   avg vbh from=$&tavg to=$&tstop
 
 * ---- Recovery after the last pulse --------------------------------------------
 
-let error_mv = abs(vod - vout_mean)*1e3
-meas tran peak_mv max error_mv from=$&tlast to=$&tstop
-let settle_us = 0
-if peak_mv > 0.5
-  meas tran tsettle when error_mv=0.5 cross=last from=$&tlast to=$&tstop
-  let settle_us = (tsettle - tlast)*1e6
+* The peak is taken from zero, not from the final mean, so that a loop that
+* has latched to a rail reads large here as well.
+let error_uv = abs(vod)/101*1e6
+meas tran error_peak max error_uv from=$&tlast to=$&tavg
+
+* One-period windows from the last pulse, stepped by a quarter period, each
+* averaged so that the handover steps drop out. The figure is the start of the
+* first window from which every later one stays within the band of the final
+* mean. It reads nrec when even the last window is outside.
+let settle_periods = 0
+let shift = 0
+while shift <= 4*(nrec - 1)
+  let t1 = tlast + shift*tper/4
+  let t2 = t1 + tper
+  meas tran window_mean avg vod from=$&t1 to=$&t2
+  if abs(window_mean - vout_mean)/101 > band
+    let settle_periods = shift/4 + 0.25
+  end
+  let shift = shift + 1
+end
+if settle_periods > nrec - 1
+  let settle_periods = nrec
 end
 
 * ---- Figures ------------------------------------------------------------------
 
-let vos_uv = abs(vout_mean/101)*1e6
+let vos_uv  = abs(vout_mean/101)*1e6
+let vpre_uv = abs(vpre_mean/101)*1e6
+let chm_mv  = hm_mean*1e3
+let chn_mv  = bh_mean*1e3
 echo "vos_uv = $&vos_uv"
-echo "peak_mv = $&peak_mv"
-echo "settle_us = $&settle_us"
+echo "vpre_uv = $&vpre_uv"
+echo "chm_mv = $&chm_mv"
+echo "chn_mv = $&chn_mv"
+let peak_uv = error_peak
+echo "peak_uv = $&peak_uv"
+echo "settle_periods = $&settle_periods"
 .endc
 
 .end
