@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
-.PHONY: setup modulator coefficients pytest signoff test injected clean
+.PHONY: setup modulator coefficients pytest signoff test injected sine mismatch crossings clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -19,6 +19,29 @@ modulator: setup
 
 coefficients:
 	$(PYTHON) model/coefficients.py model/loop.toml
+
+# ---- Long runs outside CI -------------------------------------------------------
+# Each writes under build/sweeps/ and prints its figures; the results are
+# recorded in doc/sweeps.rst.
+SWEEPS  := sweeps/sweeps.toml
+LEVELS  := -6 -12
+RTOLS   := 2e-3 2e-4
+
+sine: setup
+	@set -e; for level in $(LEVELS); do for rtol in $(RTOLS); do \
+	  echo "== sine $$level dBFS, reltol $$rtol"; \
+	  $(SIGNOFF) sim $(SWEEPS) sine --corner tt --at level_dbfs=$$level --at rtol=$$rtol \
+	    --out build/sweeps/sine_$${level}_$$rtol; \
+	done; done
+
+mismatch: setup
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 100 -j 3 --out build/sweeps/offset100
+	$(PYTHON) sweeps/offset_stats.py build/sweeps/offset100/spec/values.csv \
+	  --row offset --limit 50 --row offset_modulator --limit 32 --plot doc/plots/offset_hist.png
+
+crossings: setup
+	$(SIGNOFF) sim $(SWEEPS) ota_ac null_ac int2_ac dac_dc comparator offset offset_injected op_check \
+	  --corner ss_cold,ff_lowv_hot,ss_lowrc,ff_highrc --samples 0 --out build/sweeps/crossings
 
 # ---- Generated netlists -------------------------------------------------------
 injected:
