@@ -1,7 +1,9 @@
-ota_ac: main OTA loop gain with the sub-path held
+ota_ac: main path of osota, loop gain with the phases held
 * ------------------------------------------------------------------------------
-* ota_ac.sp    main OTA loop gain, UGF and CMFB margin
+* ota_ac.sp    main-path loop gain, UGF and CMFB margin of osota
 * ------------------------------------------------------------------------------
+
+.include spice/osota.spice
 
 .param vdd=1.8 vcm=0.9 lbig=1e6 cbig=1
 
@@ -9,13 +11,25 @@ ota_ac: main OTA loop gain with the sub-path held
 
 vdd   vdd   0     {vdd}
 ib    ibias 0     10u
+iba   iba   0     10u
+ibb   ibb   0     10u
 vcm0  vcmr  0     dc {vcm} ac 0
 rvcm  vcmr  vcm   100
 vcmh  vcmhr 0     {vcm}
 
 * ---- Device under test --------------------------------------------------------
 
-xdut inp inn auxp auxn outp outn vcm ibias vdd 0 ota_main
+* PH1 high holds amplifier A in auto-zero and B correcting. The sub-path
+* crosses over below 100 kHz, far under the main path's UGF.
+vph1  ph1s  0     {vdd}
+vph2  ph2s  0     0
+rph1  ph1s  ph1   1k
+rph2  ph2s  ph2   1k
+xdut inp inn outp outn ph1 ph2 vcm ibias iba ibb vdd 0 osota
+
+* B's hold capacitors are cut off while it corrects, so they get a DC path
+rbhp  xdut.bhp vcm  1g
+rbhn  xdut.bhn vcm  1g
 
 * ---- Unity feedback broken for AC ---------------------------------------------
 
@@ -32,21 +46,20 @@ vinn  ind   0     dc {vcm} ac -0.5
 cinp  ipd   inp   {cbig}
 cinn  ind   inn   {cbig}
 
-* ---- Sub-path held ------------------------------------------------------------
+* ---- Auxiliary drive ----------------------------------------------------------
 
-rhp   vcmhr hp    100k
-rhn   vcmhr hn    100k
-chp   hp    0     25p
-chn   hn    0     25p
-vauxp hp    auxp  dc 0 ac 0
-vauxn hn    auxn  dc 0 ac 0
+* Differential current into the hold nodes moves the main auxiliary pair.
+* alpha1 is read at 1 MHz, above the sub-path's crossover, where the
+* correcting amplifier no longer holds those nodes.
+iauxp 0     xdut.hmp  dc 0 ac 0
+iauxn 0     xdut.hmn  dc 0 ac 0
 
 * ---- Load ---------------------------------------------------------------------
 
 cload outp  outn  3p
 
 .control
-save outp outn inp inn auxp auxn vcm vdd#branch
+save outp outn inp inn xdut.hmp xdut.hmn vcm vdd#branch
 
 * ---- Supply current -----------------------------------------------------------
 
@@ -75,13 +88,13 @@ end
 
 alter vinp acmag=0
 alter vinn acmag=0
-alter vauxp acmag=-0.5
-alter vauxn acmag=0.5
+alter iauxp acmag=1e-6
+alter iauxn acmag=-1e-6
 ac dec 40 1 1e10
-let aux = (v(outp)-v(outn))/(v(auxp)-v(auxn))
+let aux = (v(outp)-v(outn))/(v(xdut.hmp)-v(xdut.hmn))
 let ratio = aux/ac1.gain
 let alpha_vec = real(ratio)
-meas ac alpha1 find alpha_vec at=10
+meas ac alpha1 find alpha_vec at=1e6
 echo "alpha1 = $&alpha1"
 
 * ---- Common-mode loop ---------------------------------------------------------
@@ -89,8 +102,8 @@ echo "alpha1 = $&alpha1"
 * T = H/(1 - H) holds because the CMFB pair compares VCM and the sensed
 * output common mode with equal gain, so the reference enters the loop
 * exactly where the sensed value does.
-alter vauxp acmag=0
-alter vauxn acmag=0
+alter iauxp acmag=0
+alter iauxn acmag=0
 alter vcm0 acmag=1
 ac dec 40 1 1e10
 let hcm   = 0.5*(v(outp)+v(outn))/v(vcm)
