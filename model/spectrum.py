@@ -89,16 +89,17 @@ def lowpassed_error(samples, signal_bin, osr, full_scale):
     less its own tone, in the units of full_scale.
 
     Returns (error, index of the largest magnitude, that magnitude). The first
-    and last osr samples are left out of the search, where the circular
-    filter wraps.
+    and last sixteenth of the record are left out of the search, where the
+    circular filter rings on the wrap from the record's end to its start.
     """
     samples, band = check_record(samples, signal_bin, osr)
     spectrum = np.fft.rfft(samples - samples.mean())
     spectrum[band + 1:] = 0.0
     spectrum[signal_bin] = 0.0
     error = np.fft.irfft(spectrum, samples.size) * full_scale
-    inner = slice(osr, samples.size - osr)
-    index = osr + int(np.argmax(np.abs(error[inner])))
+    edge = samples.size // 16
+    inner = slice(edge, samples.size - edge)
+    index = edge + int(np.argmax(np.abs(error[inner])))
     return error, index, float(abs(error[index]))
 
 

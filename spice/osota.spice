@@ -58,7 +58,7 @@ xchap   AHP   VSS   sky130_fd_pr__cap_mim_m3_1 w=63  l=63   $ 8 pF, 0.4 MHz auto
 xchan   AHN   VSS   sky130_fd_pr__cap_mim_m3_1 w=63  l=63
 xchbp   BHP   VSS   sky130_fd_pr__cap_mim_m3_1 w=63  l=63
 xchbn   BHN   VSS   sky130_fd_pr__cap_mim_m3_1 w=63  l=63
-xchmp   HMP   VSS   sky130_fd_pr__cap_mim_m3_1 w=112 l=112  $ 25 pF, f_c below 50 kHz
+xchmp   HMP   VSS   sky130_fd_pr__cap_mim_m3_1 w=112 l=112  $ 25 pF, sub-path crossover 54 to 86 kHz, 75 deg margin
 xchmn   HMN   VSS   sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 
 * ---- Wire loads ---------------------------------------------------------------

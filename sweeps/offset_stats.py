@@ -41,18 +41,22 @@ def statistics(values):
     return {"count": len(numbers), "worst": worst, "worst_where": worst_where, "mean": mean, "sigma": sigma}
 
 
-def histogram(values, path, title, unit, limit):
+def histogram(panels, path, unit):
+    """One panel a row, bins of a thirty-second of the row's limit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    numbers = [value for _, value in values]
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axis.hist(numbers, bins=20, color="#4a6fa5", edgecolor="white")
-    axis.axvline(limit, color="#b03a2e", linestyle="--", label=f"limit {limit:g} {unit}")
-    axis.set_xlabel(f"{title} ({unit})")
-    axis.set_ylabel("samples")
-    axis.legend(frameon=False)
+    figure, axes = plt.subplots(1, len(panels), figsize=(4.0 * len(panels), 3.0), dpi=100, squeeze=False)
+    for axis, (row, values, limit) in zip(axes[0], panels):
+        numbers = [abs(value) for _, value in values]
+        top = max(limit, max(numbers)) * 1.05
+        axis.hist(numbers, bins=[top * k / 32 for k in range(33)], color="#4a6fa5", edgecolor="white")
+        axis.axvline(limit, color="#b03a2e", linestyle="--", label=f"limit {limit:g} {unit}")
+        axis.set_xlim(0, top)
+        axis.set_xlabel(f"{row} ({unit})")
+        axis.set_ylabel("samples")
+        axis.legend(frameon=False)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -69,7 +73,8 @@ def main(argv=None):
         print("offset_stats: give one --limit for each --row", file=sys.stderr)
         return 2
     try:
-        for index, (row, limit) in enumerate(zip(args.row, args.limit)):
+        panels = []
+        for row, limit in zip(args.row, args.limit):
             values = read_row(args.values, row)
             stats = statistics(values)
             print(f"{row}.count = {stats['count']}")
@@ -77,8 +82,9 @@ def main(argv=None):
             print(f"{row}.mean_uv = {stats['mean']:.3f}")
             print(f"{row}.sigma_uv = {stats['sigma']:.3f}")
             print(f"{row}.over_limit = {sum(1 for _, value in values if abs(value) > limit)}")
-            if args.plot and index == 0:
-                histogram(values, args.plot, row, "uV", limit)
+            panels.append((row, values, limit))
+        if args.plot:
+            histogram(panels, args.plot, "uV")
     except (OSError, ValueError) as error:
         print(f"offset_stats: {error}", file=sys.stderr)
         return 1
