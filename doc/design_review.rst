@@ -146,7 +146,110 @@ The second round is listed in the following table.
        inputs and adds it times Rin to vos_mod_uv.
      - project row offset_modulator
 
-3. Status of the cases
+3. Third round, on the first landed circuit
+===========================================
+
+The landed netlists and benches were read, and each case below was confirmed
+by a short run at one corner. Each was fixed at its cause, or is listed on the
+pending list, and is kept as a row of the project's own configuration.
+
+The third round is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Charge sharing onto Chm at each handover. offset_injected at ss_cold read
+       35 uV for equal-sign offsets and 19 uV for opposite signs. Each incoming
+       nulling output (about 85 fF) joined Chm from its auto-zero level, up to
+       0.5 V away, and the sub-path cancels that charge only through a standing
+       input error of Q/(gm2 Tph).
+     - high
+     - A pair of unity-gain followers (pre_buf) copies Chm, and four more
+       switches bring the incoming amplifier's outputs to the Chm level in the
+       gap before its correction (windows PCA and PCB from phase_drv). The term
+       is budgeted from the bench at 6 uV at the node.
+     - offset_injected and the project rows offset_injected_modulator and
+       offset_injected_budget at every corner, all four signs at 10 mV and at
+       4 mV; planted fault precharge_swapped
+   * - L2
+     - The injected cases were held at the OTA input only, and the same run
+       gave 70 uV at the modulator input.
+     - high
+     - Project rows on offset_injected.vos_mod_uv at most 50 uV, at 10 mV and at
+       the budget's 4 mV.
+     - offset_injected_modulator, offset_injected_budget
+   * - L3
+     - Noise missed at ff_hot (26.7 uVrms). The folded term took kT at 300 K and
+       held each sample for a whole period, and amplifier B's flicker noise was
+       counted unzeroed.
+     - high
+     - The bench prints each term from the .noise contributions, takes kT at
+       the corner's temperature, holds the ping-pong samples for half a period,
+       applies the auto-zero high-pass with its formula and prints the removed
+       part. The nulling amplifier's input pair is three times wider and its
+       auxiliary pair has one common-mode tail.
+     - noise at every corner; project row noise_unlisted
+   * - L4
+     - Sub-path stability was not shown. f_c from the measured figures is 56
+       to 89 kHz, and subpath_pulse read zero by construction.
+     - high
+     - subpath_ac measures the sub-path's loop gain in the gain-100 loop, and
+       subpath_pulse runs with 10 mV injected offsets and prints its peak and
+       settling after the last pulse. The margin is 75 deg or more, because the
+       gain-100 loop closes at 235 to 361 kHz, so Chm and alpha1 are unchanged.
+     - project rows subpath_pm (every corner, -20 and 85 C), subpath_peak,
+       subpath_settle
+   * - L5
+     - The gating figure moved with the solver tolerance by more than its
+       limit.
+     - medium
+     - The gating bench runs the first integrator under a fixed DAC pattern
+       through kit inverters, and agrees within 0.1 uV at reltol 1e-4 and 1e-5.
+     - gating_0p45 and gating_0p5625, four alignments each
+   * - L6
+     - Bias cascodes at 43 mV of VDS and booster tails at 72 mV at ss_cold;
+       second-integrator loads at the edge of saturation at ff_hot and 85 C.
+     - medium
+     - Single long devices for the nulling amplifiers' bias outputs, a wider
+       tail diode in the nulling amplifier, loads four times wider in
+       int2_ota, and a narrower cascode-bias diode in ota_main for the folding
+       sources.
+     - project rows op_margin (op_check, bias block in place) and
+       null_headroom
+   * - L7
+     - Loop linearity on a -6 dBFS sine well below the ideal loop's.
+     - high
+     - The sine target runs the transistor modulator on a coherent tone at two
+       tolerances a decade apart and prints SNDR, harmonics, in-band error,
+       the largest low-passed error and conflict_ns.
+     - make sine, recorded in doc/sweeps.rst
+   * - L8
+     - Excess loop delay costs SQNR.
+     - high
+     - Left to the model, which quantifies it.
+     - pending (model)
+   * - L9
+     - The retiming latch stayed open across the StrongARM reset, so an
+       undecided cycle could move DOUT half a clock late.
+     - high
+     - The retiming gate takes CLK from the pin and closes at the falling
+       edge.
+     - comparator rows; the sine target's conflict_ns and low-passed error
+   * - L10
+     - Long records at reltol 2e-3 show a white in-band floor that tighter
+       tolerances remove.
+     - medium
+     - The sine target runs at 2e-3 and 2e-4.
+     - make sine, recorded in doc/sweeps.rst
+
+4. Status of the cases
 ======================
 
 The state of each case after the whole sign-off run at tt, ss_cold and ff_hot

@@ -57,12 +57,29 @@ Each entry gives what failed, its cause and the fix.
 1.6 Gating residual below the solver's resolution
    The mean main-OTA input vx_mean_uv at +0.45 V and the second alignment read
    21.7 uV at reltol 2e-3, 1.0 uV at 1e-3 and 31.3 uV at 2e-4 (14 CPU minutes),
-   from the sign-off deck rerun with only reltol changed, all three before the
-   time grid of 1.5. With the grid, tt gave 26.3, 0.6 and
-   3.2 uV at -0.45, 0 and +0.45 V (modulator bench, whole sign-off run). The
-   node tolerance at any affordable reltol is far above the 25 uV limit, so
-   the figure does not converge. The gating rows are still printed, and their
-   resolution is on the pending list.
+   from the modulator deck rerun with only reltol changed, all three before the
+   time grid of 1.5. The node tolerance at any affordable reltol is far above
+   the 25 uV limit, so that figure does not converge. The gating rows now read
+   the gating bench, the first integrator under a fixed DAC pattern through
+   kit inverters, with abstol 1e-13, vntol 0.1 uV, a 5 ns step limit and
+   breakpoints around each phase edge. It read 3.96 and 3.90 uV at reltol 1e-4
+   and 1e-5 (tt, +0.45 V, first alignment), and within 0.1 uV of each other in
+   every case run at both, on the circuit before the precharge. With the
+   modulator's loose settings the same bench still gave 5.36 and 4.21 uV at
+   2e-3 and 2e-4, which points at the closed loop for the old spread.
+
+1.7 Mean of a rippled waveform
+   meas avg gave 4.00 uV where the trapezoid sum of the same points gave
+   3.95 uV, and the halves of one window differed by 0.1 uV (gating bench, tt).
+   The bench takes meas integ over whole auto-zero periods divided by their
+   length.
+
+1.8 Symmetric alignment at +0.5625 V
+   At the first alignment each nulling amplifier's window holds one and a half
+   zeros of the 16-clock pattern, so a gm mismatch cancels there. A 5% wider
+   tail in amplifier B read 4.0 uV at that alignment and 10.8 uV at the second,
+   and one amplifier correcting alone read -22 against -496 uV (gating bench,
+   tt, scratch copies). The +0.5625 V row now runs all four alignments.
 
 2. Offset-stabilized OTA
 ========================
@@ -86,6 +103,55 @@ Each entry gives what failed, its cause and the fix.
    At the default reltol the offset figures moved by several microvolts with the
    time step. The offset-type decks run at reltol 1e-4. A residual spread of
    about 5 uV between runs of the same sample is still seen.
+
+2.5 Charge sharing onto Chm at each handover
+   offset_injected at ss_cold read 34.96 uV at the OTA input (70.1 uV at the
+   modulator input) with both sources at -10 mV, and about 19 uV for opposite
+   signs. Each incoming nulling amplifier's outputs (about 0.1 pF each) joined
+   Chm from the level its auto-zero left them at, 0.5 V differential away for
+   equal signs and 0.27 V for opposite ones, and the sub-path can only remove
+   that charge through a standing input error of Q/(gm2 Tph). Adding 50 fF to
+   each output raised the figure to 55.5 uV, which puts the output node near
+   85 fF. A pair of unity-gain followers (pre_buf) now copies Chm, and four
+   more switches bring the incoming amplifier's outputs to that level in the
+   gap before its correction starts. The worst injected case is 5.9 uV at the
+   OTA input and 11.9 uV at the modulator input (ff_hot, both sources -10 mV),
+   from offset_injected at tt, ss_cold and ff_hot before the nulling
+   amplifier's noise redesign. The followers' gain error of about 1% leaves
+   4 mV of the 0.38 V step.
+
+2.6 Precharge window held low by the output keeper
+   The first precharge window drove the complementary output pair straight
+   from a four-high NOR stack. The pair's cross-coupled keeper held its input
+   at 0.29 V through the pass gate, so PCA never rose and the injected case
+   read 40.9 uV, worse than without the precharge (offset_injected, ss_cold).
+   Two inverters now drive the pair, as for the other phase signals.
+
+2.7 Sub-path figure blind to its loop
+   subpath_pulse read 1.5e-6 uV at every corner. Its pulses were equal and
+   opposite on a symmetric schematic and it averaged long after the last one,
+   so it read zero whatever the loop did. The bench now runs with 10 mV in
+   series with the main and nulling pairs, so Chm and Chn hold a real
+   correction, and prints the peak after the last pulse and the settling time
+   in auto-zero periods. subpath_ac measures the sub-path's loop gain. With the
+   main auxiliary pair crossed in a scratch copy the pulse bench read a 17.7 mV
+   peak and 17.7 mV of offset, and subpath_ac a margin of -103 deg (tt).
+
+2.8 Sub-path crossover above 50 kHz
+   f_c is 54 to 86 kHz against the plan's 50 kHz, but the phase margin is 75 to
+   78 deg, because the gain-100 loop closes at 235 to 361 kHz rather than the
+   150 kHz the plan assumed (subpath_ac at every corner, -20 and 85 C, before
+   the nulling amplifier's noise redesign raised gm2 by 4 to 6%). Chm and
+   alpha1 are unchanged.
+
+2.9 Correction range at ss_cold (open)
+   The sub-path corrects about +/-12 mV at the main input at ss_cold and -20 C,
+   against the +/-20 mV of the plan: 20 uV is left at 12 mV, 590 uV at 14 mV
+   and 3.0 mV at 20 mV (sub-path loop alone, scratch bench, before the noise
+   redesign). The nulling amplifier's PMOS output cascode enters triode near
+   1.29 V at the 1.7 V supply, while the main auxiliary pair is only 36%
+   steered. A 1.66 times larger alpha1 alone reaches about 14 mV. The 10 mV
+   injected cases pass. The case is on the pending list.
 
 3. Nulling amplifier, switches and phase driver
 ===============================================
@@ -113,9 +179,10 @@ Each entry gives what failed, its cause and the fix.
 3.5 Nulling amplifier noise
    The first cut had 28 to 32 nV/rtHz, because current sources sized for headroom
    had high gm. Resistor-degenerated sinks and sources and a 40 uA main tail gave
-   12 nV/rtHz at -20 C. It is still 16.9 nV/rtHz at 85 C against 13 (null_ac).
-   The noise bench gives 23.2 uVrms at tt and 26.7 uVrms at ff_hot against 25,
-   so the row is on the pending list.
+   12 nV/rtHz at -20 C and 17.0 nV/rtHz at 85 C against 13, and the noise bench
+   gave 26.7 uVrms at ff_hot. A pair three times wider at 17.5 uA a side and
+   one common-mode tail for the auxiliary pair, whose noise then cancels, give
+   15.2 nV/rtHz at 85 C (null_ac). See 3.8 for the bench's own faults.
 
 3.6 A2 at ff_hot
    A2 was 88 dB at ff_hot and 85 C. Longer booster inputs and loads raised it to
@@ -125,6 +192,33 @@ Each entry gives what failed, its cause and the fix.
    ngspice's unwrapped phase put the CMFB margin 360 deg high, so margins are
    brought back into range. Vectors were lost across separate noise runs, so the
    deck keeps values as strings between analyses.
+
+3.8 Noise estimate faults
+   The folded term took kT at 300 K at every corner and held each sample for a
+   whole 160 kHz period. With the ping-pong pair the samples alternate every
+   3.125 us, which halves their power. Amplifier B's flicker noise was counted
+   in full, and inoise_total read 12% high in power, because ngspice refers
+   each interval to one end's gain and the integrator's gain falls as 1/f. The
+   bench now reads kT at the corner's temperature, holds the samples for half a
+   period, applies the auto-zero high-pass to both amplifiers' low-frequency
+   noise and prints the removed part, and integrates the spectra itself. The
+   old amplifier then read 17.3, 16.3 and 19.8 uVrms at tt, ss_cold and ff_hot
+   (noise bench).
+
+3.9 Booster tails starved at ss_cold
+   The booster tails sat at 69 mV of VDS carrying 3.5 of 5 uA, 47 mV below
+   VDSAT. A bias diode four times wider for the booster and auxiliary tails,
+   and a wider follower and booster pair, give 64 mV over VDSAT (null_ac at
+   ss_cold, -20 C), which the project row null_headroom holds.
+
+3.10 Slow shift node
+   A level-shift follower at 1 uA slewed after each handover, and
+   offset_injected at ss_cold read 118 to 240 uV. It keeps its 5 uA.
+
+3.11 Booster ringing
+   The wider booster pair made the PMOS booster ring after every handover, and
+   one offset_injected run at tt took 197 s of CPU against 45 s. 0.2 pF from
+   each booster output to VDD brought it to 29 s.
 
 4. Second integrator, comparator, DAC and bias
 ==============================================
@@ -181,3 +275,27 @@ Each entry gives what failed, its cause and the fix.
    +8 and -8 uV to the latch, well below the node tolerance of the default
    reltol (1e-3 of 1.8 V). Solved to reltol 1e-6, the same cycles follow the
    input sign. The bench's timing run now uses that tolerance.
+
+4.10 Second integrator loads at the edge of saturation
+   At ff_hot and 85 C the first-stage loads (xm3, xm4) sat at VDS 0.601 V
+   against VDSAT 0.605 V, because W/L = 2 at 20 uA needs 0.6 V of overdrive
+   there. The loads and their CMFB diodes are four times wider, which gives
+   0.60 V against 0.33 V (operating-point run at ff_hot with the bias block in
+   place). int2_pm is 61.7 deg worst (ff_hot, -20 C) and int2_gbw 32.7 MHz
+   worst (ss_cold, 85 C), from int2_ac at the three corners.
+
+4.11 Bias cascodes without headroom at ss_cold
+   The nulling amplifiers' bias pins sit at 0.25 V at ss_cold, which left the
+   bias block's output cascodes (xmc2, xmc3) at 43 mV of VDS. The block benches
+   fed ideal 10 uA sinks and could not see it. Those two outputs are now single
+   long devices at 0.247 V against a VDSAT of 0.121 V (operating-point run at
+   ss_cold), and the bench op_check holds every listed device's margin with the
+   bias block in place.
+
+4.12 Retiming window open across the StrongARM reset
+   The retiming latch's gate was open from 17 ns after CLK rose until 17 ns
+   after it fell, so a cycle that left the first SR latch undecided could
+   change qs at the reset and move DOUT half a clock late. The gate now also
+   takes CLK from the pin and closes at the falling edge, several gates before
+   the reset reaches the first SR latch. The comparator rows are unchanged
+   (comparator bench at tt: 16.95 ns fixed delay, 0.73 ns decision at 1 uV).
