@@ -47,11 +47,18 @@ xmcb1n clkb  CLK   VSS VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=
 xmcb1p clkb  CLK   VDD VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcb2n clki  clkb  VSS VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=2 ad=0.44 as=0.87 pd=3.87 ps=6.58
 xmcb2p clki  clkb  VDD VDD sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=2 ad=0.87 as=1.74 pd=6.87 ps=12.58
+* Two more stages hold the StrongARM's reset back from the falling edge, so the
+* retiming gate, which CLK closes from the pin, shuts first with margin. The
+* same delay at the rising edge is small against the 13 to 22 ns of cd.
+xmcb3n clkm  clki  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmcb3p clkm  clki  VDD VDD sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcb4n clkl  clkm  VSS VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=2 ad=0.44 as=0.87 pd=3.87 ps=6.58
+xmcb4p clkl  clkm  VDD VDD sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=2 ad=0.87 as=1.74 pd=6.87 ps=12.58
 
 * ---- StrongARM latch ----------------------------------------------------------
 
 * tail sized for a fast start of the integration phase
-xmtail tail  clki  VSS VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+xmtail tail  clkl  VSS VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 
 * input pair, two units a side of 4 um2 in all, small against the preamplifier load
 xmip1  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
@@ -66,10 +73,10 @@ xmlp1  outn  outp  VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as
 xmlp2  outp  outn  VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 
 * reset while CLK is low, internal nodes too so no decision is remembered
-xmrs1  outn  clki  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrs2  outp  clki  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrs3  xp    clki  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrs4  xn    clki  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs1  outn  clkl  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs2  outp  clkl  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs3  xp    clkl  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs4  xn    clkl  VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 cw_outp outp VSS 3f
 cw_outn outn VSS 3f
@@ -129,9 +136,9 @@ xmdl4p cd    dl3   VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as
 * two DAC inputs can never disagree for longer than one gate. qs settles about
 * 1 ns after CLK rises, and the gate is open only while both cd and CLK are
 * high, from 17 ns after CLK rises until CLK falls. CLK closes it straight
-* from the pin, several gates before the StrongARM reset reaches the first SR
-* latch, so a decision still pending at the reset can no longer move Q half a
-* clock late. A transmission-gate master-slave pair here flipped at the delayed
+* from the pin, about three gates before the StrongARM reset reaches the first
+* SR latch, so a decision still pending at the reset can no longer move Q half
+* a clock late. A transmission-gate master-slave pair here flipped at the delayed
 * edge in transient runs with the kit's compatibility mode, and two of them
 * let Q and QB disagree.
 xmgs1p gs    qs    VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gate set, low while qs, cd and CLK are high

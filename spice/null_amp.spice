@@ -40,11 +40,13 @@ xrsr    VDD        ps_sr      VSS             sky130_fd_pr__res_high_po    w=1  
 xrsink  sink_ref   VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=246
 
 * ---- Input pair --------------------------------------------------------------
-* Weak inversion at 17.5 uA a side gives gm near 0.39 mS. The wide pair has
-* less white and flicker noise than a narrow one at the same gm. Low-threshold
-* devices keep the tail above 0.3 V at ss_cold.
-xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=96  l=1    nf=16 ad=13.92 as=15.66 pd=4.64  ps=17.22
-xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=96  l=1    nf=16 ad=13.92 as=15.66 pd=4.64  ps=17.22
+* Weak inversion at 17.5 uA a side gives gm near 0.38 mS. The pair's gate
+* capacitance takes C Vx from the summing node at every handover, so the pair
+* is no wider than the noise needs. A pair three times wider cut the noise
+* estimate by only 0.8 uVrms and tripled that charge. Low-threshold devices
+* keep the tail above 0.3 V at ss_cold.
+xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
+xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
 xmt1    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt2    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt3    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
