@@ -130,12 +130,12 @@ set res_tnet = ( xrrap xrrbp xrrcp xrran xrrbn xrrcn )
 set main_pfet = ( xpbias xpnb xpnc xppc xpfa1 xpfa2 xpfa3 xpfa4 xpfa5 xpfb1 xpfb2 xpfb3 xpfb4 xpfb5 xpka xpkb xpoa xpob xpcg xpcr )
 set main_nfet = ( xnnb xnnc xnpc xntl1 xntl2 xntl3 xntl4 xntap xntan xnsa1 xnsa2 xnsb1 xnsb2 xnoa xnob xnct )
 set main_nlvt = ( xnip xnin xnap xnan xnka xnkb xncs xncr )
-set main_res  = ( xrdeg xrza xrzb xrsa xrsb )
+set main_res  = ( xrdeg1 xrdeg2 xrdeg3 xrdeg4 xrza xrzb xrsa1 xrsa2 xrsa3 xrsa4 xrsa5 xrsb1 xrsb2 xrsb3 xrsb4 xrsb5 )
 set null_pfet = ( xmpd1 xmpd2 xmpn1 xmpn2 xmpq xmpt xmsr xmtp1 xmtp2 xmtp3 xmtp4 xmtn1 xmtn2 xmtn3 xmtn4 xmbl1p xmbl2p xmbl1n xmbl2n xmbntp xmbntn )
 set null_plvt = ( xmtpc1 xmtpc2 xmtnc1 xmtnc2 xmcpp xmcpn xmbn1p xmbn2p xmbn1n xmbn2n xmcdx xmcdy )
 set null_nfet = ( xmnd1 xmnd2 xmnq xmtd xmfr xmfrs xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmat1 xmat2 xmat3 xmskp xmskn xmfcp xmbptp xmfcn xmbptn xmbk1p xmbk2p xmbk1n xmbk2n xmcta xmctb )
 set null_nlvt = ( xmfrf xmip xmin xmap xman xmcnp xmcnn xmfsp xmbp1p xmbp2p xmfsn xmbp1n xmbp2n xmcm1 xmcm2 xmcm3 xmcm4 )
-set null_res  = ( xrpd1 xrpd2 xrpn1 xrpn2 xrpq xrnq xrpt xrfold xrsr xrsink xrdgp xrdgn xrtp1 xrtp2 xrtp3 xrtp4 xrtpc1 xrtpc2 xrtn1 xrtn2 xrtn3 xrtn4 xrtnc1 xrtnc2 xrskp xrskn xrbntp xrbntn xrcdx xrcdy )
+set null_res  = ( xrpd1 xrpd2 xrpn1 xrpn2 xrpq xrnq xrpt xrfold1 xrfold2 xrsr xrsink1 xrsink2 xrdgp xrdgn xrtp1 xrtp2 xrtp3 xrtp4 xrtpc1 xrtpc2 xrtn1 xrtn2 xrtn3 xrtn4 xrtnc1 xrtnc2 xrskp xrskn xrbntp xrbntn xrcdx xrcdy )
 set switch_nlvt = ( xmn xmdna xmdnb )
 set switch_plvt = ( xmp xmdpa xmdpb )
 set pfet = ".msky130_fd_pr__pfet_01v8"

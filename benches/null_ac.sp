@@ -80,8 +80,11 @@ let loop_ph = 180/pi*cph(loop)
 meas ac f_az when loop_db=0 fall=1
 meas ac ph_az find loop_ph at=f_az
 let pm_deg = 180 + ph_az
-if pm_deg > 180
+while pm_deg > 180
   let pm_deg = pm_deg - 360
+end
+while pm_deg <= -180
+  let pm_deg = pm_deg + 360
 end
 let f_az_mhz = f_az/1e6
 let aaux_dc = abs(v(outp)[0] - v(outn)[0])
@@ -103,8 +106,11 @@ let tcm_ph = 180/pi*cph(tcm)
 meas ac f_cm when tcm_db=0 fall=1
 meas ac ph_cm find tcm_ph at=f_cm
 let cm_pm_deg = 180 + ph_cm
-if cm_pm_deg > 180
+while cm_pm_deg > 180
   let cm_pm_deg = cm_pm_deg - 360
+end
+while cm_pm_deg <= -180
+  let cm_pm_deg = cm_pm_deg + 360
 end
 let f_cm_mhz = f_cm/1e6
 echo "cm_pm_deg = $&cm_pm_deg"

@@ -79,8 +79,11 @@ if ugf_hz > 0
   meas ac ph_ugf find gph at=ugf_hz
   let ugf_mhz = ugf_hz/1e6
   let pm_deg  = 180 + ph_ugf
-  if pm_deg > 180
+  while pm_deg > 180
     let pm_deg = pm_deg - 360
+  end
+  while pm_deg <= -180
+    let pm_deg = pm_deg + 360
   end
   echo "a1_db = $&a1_db"
   echo "ugf_mhz = $&ugf_mhz"
@@ -119,8 +122,11 @@ if cm_ugf_hz > 0
   let cm_pm_deg = 180 + cm_ph
   * ngspice unwraps the phase from its low-frequency value, which the
   * sub-path can put a whole turn away
-  if cm_pm_deg > 180
+  while cm_pm_deg > 180
     let cm_pm_deg = cm_pm_deg - 360
+  end
+  while cm_pm_deg <= -180
+    let cm_pm_deg = cm_pm_deg + 360
   end
   let cm_ugf_mhz = cm_ugf_hz/1e6
   echo "cm_ugf_mhz = $&cm_ugf_mhz"

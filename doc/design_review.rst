@@ -249,7 +249,63 @@ The third round is listed in the following table.
      - The sine target runs at 2e-3 and 2e-4.
      - make sine, recorded in doc/sweeps.rst
 
-4. Status of the cases
+4. Fourth round, on the changes of the third
+============================================
+
+The output precharge, the bias and second-integrator headroom changes, the
+retiming gate and the nulling amplifier's noise redesign were read by a
+reviewer who had no part in them, with short runs at single corners. Three
+faults were shown.
+
+The fourth round is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Handover charge through the nulling amplifiers' input capacitance. The
+       incoming amplifier's inputs leave auto-zero at VCM and join the summing
+       nodes at Vx, so each handover takes C Vx. In the modulator bench at tt
+       the charge fits 590 fF times Vx with the three-times-wider input pair,
+       Vx at the handover spans -3 to +4.7 mV, and the 100 us means give -10
+       to +12.8 uV at the modulator input. As a white sequence at 320 kHz it
+       would be 10 to 14 uVrms in band. No bench saw it.
+     - high
+     - The input pair went back to its first width, 208 fF in the same fit,
+       because the wide pair cut the noise estimate by only 0.8 uVrms. The
+       term is not yet measured by any bench.
+     - pending key handover_kick
+   * - F2
+     - Retiming gate against the StrongARM reset. The three-input NAND closed
+       only 0.20 ns before the reset reached the first SR latch at ff_hot with
+       1 ns clock edges, and 0.03 ns after it with 6 ns edges.
+     - low
+     - Two more inverters hold the StrongARM's tail and reset devices behind
+       the gate.
+     - comparator rows at every corner; not yet a printed margin
+   * - F3
+     - The precharge followers' tails leave saturation when HMP falls below
+       0.72 V at ss_cold, which the 14 mV injected case reaches. The precharge
+       still settles there.
+     - low
+     - None. The main OTA's auxiliary tail runs out at the same level
+       (correction_range).
+     - pending key correction_range
+
+The reviewer found the precharge window (opens 0.29 to 0.52 ns after AZA
+falls, closes 0.70 to 1.16 ns before CRA rises, at five corners), its
+glitch-free gating, the followers' settling (0.2 mV from the follower at the
+window's end, whose 1.3% gain error leaves 5.2 mV against Chm), the bias
+outputs' matching (10.00 to 10.36 uA) and the second integrator's margins
+sound. Mismatch, layout and drift were not checked in this round.
+
+5. Status of the cases
 ======================
 
 The state of each case after the whole sign-off run at tt, ss_cold and ff_hot

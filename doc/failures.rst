@@ -153,6 +153,14 @@ Each entry gives what failed, its cause and the fix.
    steered. A 1.66 times larger alpha1 alone reaches about 14 mV. The 10 mV
    injected cases pass. The case is on the pending list.
 
+2.10 Phase margin read a whole turn away
+   ota_ac folded its phase margin into (-180, 180] by one subtraction of 360
+   degrees, but ngspice unwraps the phase from its low-frequency value, which
+   the sub-path's gain puts more than a turn away at 85 C. At tt and 85 C the
+   bench printed 790.5 degrees, which meets any lower limit. The margin is now
+   folded by a loop in both directions in ota_ac and null_ac, and the same run
+   reads 70.5 degrees. int2_ac already used a floor.
+
 3. Nulling amplifier, switches and phase driver
 ===============================================
 
@@ -219,6 +227,15 @@ Each entry gives what failed, its cause and the fix.
    The wider booster pair made the PMOS booster ring after every handover, and
    one offset_injected run at tt took 197 s of CPU against 45 s. 0.2 pF from
    each booster output to VDD brought it to 29 s.
+
+3.12 Handover charge through the nulling input pair
+   The three-times-wider input pair of 3.5 took about 590 fF times Vx from
+   the summing nodes at every handover, against 208 fF before, because the
+   incoming amplifier's inputs leave auto-zero at VCM. In the modulator bench at
+   tt the 100 us means of that charge gave -10 to +12.8 uV at the modulator
+   input, which no bench row saw. The pair went back to W = 32, which gives
+   20.5 uVrms at ff_hot in the noise bench against 19.0 with the wide pair, and
+   the term is on the pending list until a bench measures it.
 
 4. Second integrator, comparator, DAC and bias
 ==============================================
@@ -299,3 +316,12 @@ Each entry gives what failed, its cause and the fix.
    takes CLK from the pin and closes at the falling edge, several gates before
    the reset reaches the first SR latch. The comparator rows are unchanged
    (comparator bench at tt: 16.95 ns fixed delay, 0.73 ns decision at 1 uV).
+
+4.13 Retiming gate closing one gate before the reset
+   With the retiming gate closed by CLK from the pin, the three-input NAND
+   still closed only 0.20 ns before the StrongARM reset reached the first SR
+   latch at ff_hot with 1 ns clock edges, and 0.03 ns after it with 6 ns edges
+   (a scratch run of the comparator). Two more inverters now drive the
+   StrongARM's tail and reset devices. The comparator bench gives 22.5 ns of
+   fixed delay and 1.20 ns of decision at 1 uV at ss_cold, and now takes about
+   93 s of CPU at tt.

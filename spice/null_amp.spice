@@ -9,35 +9,37 @@
 * 30 kohm) carry 5 uA each. Source resistors cut the noise current of the
 * sources that feed the folding nodes and the output branch.
 xmpd1   IBIAS      IBIAS      ps_pd1     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpd1   VDD        ps_pd1     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpd1   VDD        ps_pd1     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmpd2   IBIAS      IBIAS      ps_pd2     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpd2   VDD        ps_pd2     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpd2   VDD        ps_pd2     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmpn1   nbias      IBIAS      ps_pn1     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpn1   VDD        ps_pn1     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpn1   VDD        ps_pn1     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmpn2   nbias      IBIAS      ps_pn2     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpn2   VDD        ps_pn2     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpn2   VDD        ps_pn2     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmnd1   nbias      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmnd2   nbias      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmpq    qbias      IBIAS      ps_pq      VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpq    VDD        ps_pq      VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpq    VDD        ps_pq      VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmnq    qbias      qbias      ns_nq      VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrnq    ns_nq      VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
+xrnq    ns_nq      VSS        VSS             sky130_fd_pr__res_high_po    w=0.69 l=62.45
 * The auxiliary and booster tails mirror a diode four times wider at the same
 * 5 uA. Their VDSAT falls to about 70 mV, which keeps them saturated at ss_cold.
 xmpt    tbias      IBIAS      ps_pt      VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrpt    VDD        ps_pt      VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrpt    VDD        ps_pt      VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtd    tbias      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 
 * ---- Booster references ------------------------------------------------------
 * fold_ref sits 0.38 V below VDD and sets the drain voltage of the top sources.
-xrfold  VDD        fold_ref   VSS             sky130_fd_pr__res_high_po    w=1   l=234
+xrfold1 VDD        rfold_1    VSS             sky130_fd_pr__res_high_po    w=0.69 l=79.97
+xrfold2 rfold_1    fold_ref   VSS             sky130_fd_pr__res_high_po    w=0.69 l=79.97
 xmfr    fold_ref   nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmfrf   VDD        fold_ref   shift_ref  VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmfrs   shift_ref  nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 * sink_ref sits 0.4 V above VSS and sets the drain voltage of the bottom sinks.
 xmsr    sink_ref   IBIAS      ps_sr      VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrsr    VDD        ps_sr      VSS             sky130_fd_pr__res_high_po    w=1   l=122
-xrsink  sink_ref   VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=246
+xrsr    VDD        ps_sr      VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
+xrsink1 sink_ref   rsink_1    VSS             sky130_fd_pr__res_high_po    w=0.69 l=84.11
+xrsink2 rsink_1    VSS        VSS             sky130_fd_pr__res_high_po    w=0.69 l=84.11
 
 * ---- Input pair --------------------------------------------------------------
 * Weak inversion at 17.5 uA a side gives gm near 0.38 mS. The pair's gate
@@ -62,38 +64,38 @@ xmt7    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4  
 * of the tail at ss_cold.
 xmap    fold_p     AUXP       aux_p      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
 xman    fold_n     AUXN       aux_n      VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
-xrdgp   aux_p      aux_t      VSS             sky130_fd_pr__res_high_po    w=1   l=54
-xrdgn   aux_n      aux_t      VSS             sky130_fd_pr__res_high_po    w=1   l=54
+xrdgp   aux_p      aux_t      VSS             sky130_fd_pr__res_high_po    w=0.69 l=36.93
+xrdgn   aux_n      aux_t      VSS             sky130_fd_pr__res_high_po    w=0.69 l=36.93
 xmat1   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmat2   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmat3   aux_t      tbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=16  l=2    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 
 * ---- Top sources -------------------------------------------------------------
 xmtp1   fold_p     IBIAS      ps_tp1     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtp1   VDD        ps_tp1     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtp1   VDD        ps_tp1     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtp2   fold_p     IBIAS      ps_tp2     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtp2   VDD        ps_tp2     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtp2   VDD        ps_tp2     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtp3   fold_p     IBIAS      ps_tp3     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtp3   VDD        ps_tp3     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtp3   VDD        ps_tp3     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtp4   fold_p     IBIAS      ps_tp4     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtp4   VDD        ps_tp4     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtp4   VDD        ps_tp4     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtpc1  fold_p     cmfb       ps_tpc1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtpc1  VDD        ps_tpc1    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtpc1  VDD        ps_tpc1    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtpc2  fold_p     cmfb       ps_tpc2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtpc2  VDD        ps_tpc2    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtpc2  VDD        ps_tpc2    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 
 xmtn1   fold_n     IBIAS      ps_tn1     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtn1   VDD        ps_tn1     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtn1   VDD        ps_tn1     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtn2   fold_n     IBIAS      ps_tn2     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtn2   VDD        ps_tn2     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtn2   VDD        ps_tn2     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtn3   fold_n     IBIAS      ps_tn3     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtn3   VDD        ps_tn3     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtn3   VDD        ps_tn3     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtn4   fold_n     IBIAS      ps_tn4     VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtn4   VDD        ps_tn4     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtn4   VDD        ps_tn4     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtnc1  fold_n     cmfb       ps_tnc1    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtnc1  VDD        ps_tnc1    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtnc1  VDD        ps_tnc1    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmtnc2  fold_n     cmfb       ps_tnc2    VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrtnc2  VDD        ps_tnc2    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrtnc2  VDD        ps_tnc2    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 
 * ---- Output branch -----------------------------------------------------------
 * Low-threshold cascodes keep both booster outputs inside their range at ss_cold.
@@ -102,9 +104,9 @@ xmcpn   OUTN       gate_pn    fold_n     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32 
 xmcnp   OUTP       gate_np    sink_p     VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmcnn   OUTN       gate_nn    sink_n     VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=1    nf=2  ad=2.32  as=4.64  pd=1.16  ps=17.16
 xmskp   sink_p     qbias      ns_skp     VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrskp   ns_skp     VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
+xrskp   ns_skp     VSS        VSS             sky130_fd_pr__res_high_po    w=0.69 l=62.45
 xmskn   sink_n     qbias      ns_skn     VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-xrskn   ns_skn     VSS        VSS             sky130_fd_pr__res_high_po    w=1   l=91
+xrskn   ns_skn     VSS        VSS             sky130_fd_pr__res_high_po    w=0.69 l=62.45
 
 * ---- PMOS cascode boosters ---------------------------------------------------
 * An NMOS follower shifts the folding node down so that an NMOS pair can
@@ -139,14 +141,14 @@ xcbn    gate_pn    VDD        sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 xmbn1p  bnd_p      sink_ref   bnt_p      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmbn2p  gate_np    sink_p     bnt_p      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmbntp  bnt_p      IBIAS      ps_bntp    VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrbntp  VDD        ps_bntp    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrbntp  VDD        ps_bntp    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmbk1p  bnd_p      bnd_p      VSS        VSS  sky130_fd_pr__nfet_01v8      w=1   l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbk2p  gate_np    bnd_p      VSS        VSS  sky130_fd_pr__nfet_01v8      w=1   l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 xmbn1n  bnd_n      sink_ref   bnt_n      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmbn2n  gate_nn    sink_n     bnt_n      VDD  sky130_fd_pr__pfet_01v8_lvt  w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 xmbntn  bnt_n      IBIAS      ps_bntn    VDD  sky130_fd_pr__pfet_01v8      w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrbntn  VDD        ps_bntn    VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrbntn  VDD        ps_bntn    VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmbk1n  bnd_n      bnd_n      VSS        VSS  sky130_fd_pr__nfet_01v8      w=1   l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmbk2n  gate_nn    bnd_n      VSS        VSS  sky130_fd_pr__nfet_01v8      w=1   l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -162,9 +164,9 @@ xmcm4   cmfb       VCM        cm_tb      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4  
 xmcta   cm_ta      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmctb   cm_tb      nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmcdx   cm_x       cm_x       ps_cdx     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrcdx   VDD        ps_cdx     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrcdx   VDD        ps_cdx     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 xmcdy   cmfb       cmfb       ps_cdy     VDD  sky130_fd_pr__pfet_01v8_lvt  w=32  l=2    nf=4  ad=4.64  as=6.96  pd=2.32  ps=19.48
-xrcdy   VDD        ps_cdy     VSS             sky130_fd_pr__res_high_po    w=1   l=122
+xrcdy   VDD        ps_cdy     VSS             sky130_fd_pr__res_high_po    w=0.69 l=83.83
 
 * ---- Wire loads --------------------------------------------------------------
 cwop    OUTP       VSS        10f

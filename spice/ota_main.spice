@@ -35,7 +35,10 @@ xntap  SA    NB    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=2   nf=2  ad=1.16
 xntan  SB    NB    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=2   nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2
 xnap   FA    AUXP  SA  VSS  sky130_fd_pr__nfet_01v8_lvt w=4  l=1   nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16
 xnan   FB    AUXN  SB  VSS  sky130_fd_pr__nfet_01v8_lvt w=4  l=1   nf=2  ad=0.58 as=1.16 pd=4.58 ps=9.16
-xrdeg  SA    SB    VSS      sky130_fd_pr__res_high_po  w=1   l=480 $ 157 kohm, alpha1 near 0.03
+xrdeg1 SA     rdeg_1 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.83 $ 157 kohm in four drawn bars, alpha1 near 0.03
+xrdeg2 rdeg_1 rdeg_2 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.83
+xrdeg3 rdeg_2 rdeg_3 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.83
+xrdeg4 rdeg_3 SB     VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.83
 
 * ---- Folding sources ----------------------------------------------------------
 
@@ -70,15 +73,23 @@ xnob   OUTN  NB    VSS VSS sky130_fd_pr__nfet_01v8     w=120 l=2   nf=24 ad=17.4
 
 * ---- Miller compensation ------------------------------------------------------
 
-xrza   XA    ZA    VSS      sky130_fd_pr__res_high_po  w=1   l=4   $ LHP zero near 60 MHz
-xrzb   XB    ZB    VSS      sky130_fd_pr__res_high_po  w=1   l=4
+xrza   XA    ZA    VSS      sky130_fd_pr__res_high_po  w=0.69 l=2.44   $ LHP zero near 60 MHz
+xrzb   XB    ZB    VSS      sky130_fd_pr__res_high_po  w=0.69 l=2.44
 xcca   ZA    OUTP           sky130_fd_pr__cap_mim_m3_1 w=30  l=30
 xccb   ZB    OUTN           sky130_fd_pr__cap_mim_m3_1 w=30  l=30
 
 * ---- Common-mode feedback -----------------------------------------------------
 
-xrsa   OUTP  CMS   VSS      sky130_fd_pr__res_high_po  w=1   l=600
-xrsb   OUTN  CMS   VSS      sky130_fd_pr__res_high_po  w=1   l=600
+xrsa1  OUTP  rsa_1 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsa2  rsa_1 rsa_2 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsa3  rsa_2 rsa_3 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsa4  rsa_3 rsa_4 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsa5  rsa_4 CMS   VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsb1  OUTN  rsb_1 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsb2  rsb_1 rsb_2 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsb3  rsb_2 rsb_3 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsb4  rsb_3 rsb_4 VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
+xrsb5  rsb_4 CMS   VSS      sky130_fd_pr__res_high_po  w=0.69 l=81.79
 xcsa   CMS   OUTP           sky130_fd_pr__cap_mim_m3_1 w=10  l=10  $ keeps the sense node wideband
 xcsb   CMS   OUTN           sky130_fd_pr__cap_mim_m3_1 w=10  l=10
 xnct   CT    NB    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=2   nf=2  ad=1.16 as=2.32 pd=8.58 ps=17.2

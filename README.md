@@ -14,7 +14,9 @@ The offset is set by the first integrator, because later offsets are shaped by
 the loop. The first integrator's main OTA never leaves the signal path. Two
 nulling amplifiers, each auto-zeroed at 160 kHz, take turns in ping-pong and
 correct it through an auxiliary input pair, so the summing node is sensed
-without a gap. A resonator T-network from the second integrator back to the
+without a gap. Before each handover a pair of followers brings the incoming
+amplifier's outputs to the level of the shared hold capacitors, so the
+handover shares no charge with them. A resonator T-network from the second integrator back to the
 first summing node places the noise-transfer zeros in the band.
 
 ## 1. Block diagram
@@ -28,6 +30,7 @@ The modulator is built from the blocks below (spice/, one subcircuit a file).
                     |      ota_main            o1                          o2 |   preamp        |
                     |      null_amp A, B                                      |   StrongARM     |
                     |      az_switch, phase_drv <- PH1, PH2                   |   SR latch      |
+                    |      pre_buf (output precharge)                         |                 |
                     |                                                         |   retiming <- CLK
                     +<------------------- Rres (T-network) -------------------+                 |
                     |                                                                           |
