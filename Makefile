@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
-.PHONY: setup modulator coefficients pytest signoff test injected sine mismatch crossings clean
+.PHONY: setup modulator coefficients layout pytest signoff test injected sine mismatch crossings clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -42,6 +43,11 @@ mismatch: setup
 crossings: setup
 	$(SIGNOFF) sim $(SWEEPS) ota_ac null_ac int2_ac dac_dc comparator offset offset_injected op_check \
 	  --corner ss_cold,ff_lowv_hot,ss_lowrc,ff_highrc --samples 0 --out build/sweeps/crossings
+
+# ---- Layout -------------------------------------------------------------------
+# GDS goes to build/layout only and is never committed.
+layout:
+	$(PYTHON_EXE) layout/osota.py --out build/layout
 
 # ---- Generated netlists -------------------------------------------------------
 injected:

@@ -193,8 +193,9 @@ The third round is listed in the following table.
      - The bench prints each term from the .noise contributions, takes kT at
        the corner's temperature, holds the ping-pong samples for half a period,
        applies the auto-zero high-pass with its formula and prints the removed
-       part. The nulling amplifier's input pair is three times wider and its
-       auxiliary pair has one common-mode tail.
+       part. The nulling amplifier's auxiliary pair has one common-mode tail.
+       Its input pair was made three times wider and then returned to its
+       first width (F1).
      - noise at every corner; project row noise_unlisted
    * - L4
      - Sub-path stability was not shown. f_c from the measured figures is 56
@@ -308,13 +309,13 @@ sound. Mismatch, layout and drift were not checked in this round.
 5. Status of the cases
 ======================
 
-The state of each case after the whole sign-off run at tt, ss_cold and ff_hot
-on the schematic is given in the following table. Figures are the worst of the
-row's runs.
+The state of each case is given in the following table. Figures are the worst
+of the row's runs in the whole sign-off run of signoff/mote_nuller.toml at tt,
+ss_cold and ff_hot on the schematic (CI_RUN), unless a make target is named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 20 52
+   :widths: 8 16 56
 
    * - id
      - status
@@ -323,51 +324,74 @@ row's runs.
      - fixed in the loop
      - tests/test_coefficients.py passes. The SNDR row waits for the model.
    * - DR2
-     - built, open
-     - Two nulling amplifiers in ping-pong share Chm. gating_0p5625 prints
-       24.9 uV at tt, but the figure moves with the solver tolerance by more
-       than the limit, so its resolution is on the pending list.
+     - fixed
+     - Two nulling amplifiers in ping-pong share Chm. gating_0p45 and
+       gating_0p5625 read GATING_FIGS from the gating bench.
    * - DR3
      - fixed
-     - Chn is 8 pF a side. The noise estimate is 21.5 to 26.7 uVrms, and the
-       ff_hot figure misses 25 uVrms and is on the pending list.
-   * - DR4
+     - Chn is 8 pF a side. noise reads NOISE_FIG (estimate from .noise).
+   * - DR4, L1
      - fixed
-     - offset_injected 35.0 uV worst (ss_cold, both sources -10 mV).
-   * - DR5
+     - offset_injected OI_FIG, offset_injected_modulator OIM_FIG and
+       offset_injected_budget OIB_FIG. The planted fault precharge_swapped
+       moves offset_injected_modulator over its limit.
+   * - DR5, L4
      - fixed
-     - subpath_stability under 1e-5 uV at every corner.
+     - subpath_pm SP_PM, subpath_peak SP_PEAK, subpath_settle SP_SETTLE.
    * - DR6
      - partly
-     - Every bench has its time-out. A modulator run takes 4.8 to 5.4 CPU
-       minutes with the preamplified comparator and the time grid at the
-       retiming edge, over the 4 planned.
+     - Every bench has its time-out. A modulator run takes about 7 CPU
+       minutes, over the 4 planned.
    * - DR7
      - fixed
-     - int2_gbw 32.6 MHz worst (ss_cold, 85 C), int2_pm 61.9 deg worst.
+     - int2_gbw INT2_GBW, int2_pm INT2_PM.
    * - DR8
      - fixed
-     - int2_swing 553 mV worst (ff_hot), 322 mV at tt and 144 mV at ss_cold.
-   * - DR9
+     - int2_swing INT2_SWING.
+   * - DR9, F2
      - fixed
-     - comparator_delay 22.5 ns and comparator_resolve 1.1 ns worst (ss_cold).
-   * - R1
-     - open, listed
-     - The handover is in phase_drv, and gating_0p45 prints 3.2 to 23.0 uV over
-       the four alignments at tt. The same case read 21.7, 1.0 and 31.3 uV at
-       reltol 2e-3, 1e-3 and 2e-4, so the figure is not yet evidence, and the
-       pending key gating_resolution holds the case.
+     - comparator_delay CMP_DELAY and comparator_resolve CMP_RESOLVE.
+   * - R1, L5
+     - fixed
+     - The gating bench agrees within 0.1 uV at reltol 1e-4 and 1e-5
+       (doc/failures.rst, 1.6).
    * - R2
      - fixed
-     - comparator_offset 0 to 0.9 mV over 24 samples.
+     - comparator_offset CMP_OFFSET over 24 samples.
    * - R3
      - fixed
-     - dac_offset 0.15 to 4.85 uV over 24 samples.
+     - dac_offset DAC_OFFSET over 24 samples.
    * - R4
-     - open, listed
-     - offset_modulator 0.67 to 32.96 uV over 24 samples. One sample at tt is
-       over the 32 uV share and is on the pending list.
+     - fixed
+     - offset_modulator OM_FIG over 24 samples, and 15.3 uV worst over 100
+       samples at tt (make mismatch).
    * - R5
      - fixed
-     - the offset bench adds Rin times the mean kick current into vos_mod_uv,
+     - The offset bench adds Rin times the mean kick current into vos_mod_uv,
        which offset_modulator holds.
+   * - L2
+     - fixed
+     - As L1.
+   * - L3
+     - fixed
+     - noise NOISE_FIG with every term printed, noise_unlisted NU_FIG.
+   * - L6
+     - fixed
+     - op_margin OP_MARGIN, null_headroom NULL_HEADROOM.
+   * - L7, L10
+     - open
+     - make sine gave 64.3 dB of SNDR at -6 dBFS and reltol 2e-3 against 73.4
+       dB for the ideal loop. The runs at 2e-4 did not finish within the time
+       available, so convergence is not shown (doc/sweeps.rst).
+   * - L8
+     - open, listed
+     - Waits for the model.
+   * - L9
+     - fixed
+     - retiming_conflict reads 0 ns at every corner.
+   * - F1
+     - open, listed
+     - pending key handover_kick.
+   * - F3
+     - open, listed
+     - pending key correction_range.
