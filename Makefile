@@ -46,8 +46,14 @@ crossings: setup
 
 # ---- Layout -------------------------------------------------------------------
 # GDS goes to build/layout only and is never committed.
+# The LVS netlists are the schematics less their estimated wire loads (cw*,
+# cbp*), which a layout has no counterpart for.
+DRAWN   := osota ota_main null_amp az_switch phase_drv pre_buf
+
 layout:
 	$(PYTHON_EXE) layout/osota.py --out build/layout
+	@mkdir -p build/layout/lvs
+	@for cell in $(DRAWN); do sed '/^cw/d; /^cbp/d' spice/$$cell.spice > build/layout/lvs/$$cell.spice; done
 
 # ---- Generated netlists -------------------------------------------------------
 injected:
@@ -63,7 +69,7 @@ signoff:
 	done
 
 test: setup
-	$(MAKE) pytest signoff
+	$(MAKE) pytest layout signoff
 
 clean:
 	rm -rf build

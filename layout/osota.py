@@ -159,12 +159,13 @@ def read_subckt(name):
             nets = [word for word in words[1:] if "=" not in word]
             model = nets.pop()
             params = dict(word.lower().split("=") for word in words[1:] if "=" in word)
-            kind = next(key for key in TERMINALS if key in model)
+            kind = next((key for key in TERMINALS if key in model), "block")
+            terminals = TERMINALS[kind] if kind in TERMINALS else read_subckt(model)[0]
             devices.append({
                 "name":  words[0].lower(),
                 "model": model,
                 "kind":  kind,
-                "nets":  dict(zip(TERMINALS[kind], nets)),
+                "nets":  dict(zip(terminals, nets)),
                 "w":     float(params.get("w", 0)),
                 "l":     float(params.get("l", 0)),
                 "nf":    int(params.get("nf", 1)),
@@ -613,14 +614,15 @@ def pack(intervals):
     return slots, len(ends)
 
 
-def block(lib, name, tiers):
+def block(lib, name, tiers, centred=False):
     """Draw one block from its tiers, listed bottom to top.
 
     A tier is ("rail", NET), ("row", [devices]) or ("channel",). Every row
     lies between a rail and a channel and faces the channel. Each net in a
     channel gets one met2 track over its own pins, and every port, and every
     net that meets in more than one channel or rail, gets a met3 strap at
-    the side. Ports are pinned at the top ends of their straps."""
+    the side. Ports are pinned at the top ends of their straps. Rows are
+    left-aligned, or centred on one axis if centred is set."""
     ports, devices = read_subckt(name)
     cell = lib.layout.create_cell(name)
 
@@ -641,6 +643,11 @@ def block(lib, name, tiers):
         rows[index] = {"placed": placed, "width": width, "facing": facing, "rail": rail, "channel": channel,
                        "height": max(p.part.height for p in placed)}
     width = max(row["width"] for row in rows.values())
+    if centred:
+        for row in rows.values():
+            shift = (width - row["width"]) // (2 * GRID) * GRID
+            for p in row["placed"]:
+                p.x += shift
 
     # Pin columns in each channel
     pins = {index: {} for index, tier in enumerate(tiers) if tier[0] == "channel"}
@@ -867,11 +874,353 @@ def null_amp(lib):
     ])
 
 
+def ota_main(lib):
+    # The aux pair's ABBA straddles the input pair's, so both share the row's
+    # axis. The dummy copies of xppc and xpnc balance their rows, which keeps
+    # every differential pair on the block's axis.
+    strings = ("xrdeg1", "~xrdeg2", "xrdeg3", "~xrdeg4", "xrsa1", "~xrsa2", "xrsa3", "~xrsa4", "xrsa5",
+               "xrsb5", "~xrsb4", "xrsb3", "~xrsb2", "xrsb1")
+    return block(lib, "ota_main", [
+        ("rail",    "VSS"),
+        ("row",     ["xntl1", "xntl2", "dummy:xnap/2", "xnap/2", "xnan/2", "dummy:xnip/8", "xnip/2", "xnin/2",
+                     "~xnin/2", "~xnip/2", "~dummy:xnip/8", "~xnan/2", "~xnap/2", "~dummy:xnap/2", "~xntl4", "~xntl3"]),
+        ("channel",),
+        ("row",     ["xppc", "xpcg", "xpfa1", "xpfa2", "xpfa3", "xpfa4", "xpfa5", "xpka",
+                     "~xpkb", "~xpfb5", "~xpfb4", "~xpfb3", "~xpfb2", "~xpfb1", "~xpcr", "~dummy:xppc"]),
+        ("rail",    "VDD"),
+        ("row",     ["xpbias", "xpnc", "xcsa", "xpoa", "~xpob", "~xcsb", "~dummy:xpnc", "~xpnb"]),
+        ("channel",),
+        ("row",     ["xnsa1", "xnsa2", "xnka", "xnoa/2", "~xnob/2", "~xnkb", "~xnsb2", "~xnsb1"]),
+        ("rail",    "VSS"),
+        ("row",     ["xntap", "xnct", "xncs", "xnoa/2", "~xnob/2", "~xncr", "~xnpc", "~xntan"]),
+        ("channel",),
+        ("row",     [strings, "xnnc"]),
+        ("rail",    "VSS"),
+        ("row",     ["xcca", "xrza", "xnnb", "~xrzb", "~xccb"]),
+        ("channel",),
+    ], centred=True)
+
+
+# ---- Top level ----------------------------------------------------------------
+
+GAP         = 2 * COLUMN    # space between neighbours in a row
+LIFT        = 400           # block edge to its rail
+STUB        = 400           # met3 stub width, as the block straps
+STUB_PITCH  = 700
+SUPPLY      = 2000          # VDD and VSS strap width
+SUPPLY_BAR  = 2500          # met4 supply bar width
+BAR_SPACE   = 300
+TOP_RAIL    = 2000          # VSS rail height
+CORE_MARGIN = 4 * COLUMN    # straps to rows
+SUPPLIES    = ("VSS", "VDD")
+SEPARATION  = {"met1": COLUMN, "met3": STUB_PITCH}   # least pitch of stubs across a channel
+
+
+def block_part(lib, name):
+    """A drawn block taken as a part, with its port pins at the top edge."""
+    key = "block:" + name
+    if key not in lib.parts:
+        cell = BLOCKS[name](lib)
+        outline = cell.bbox()
+        pins = {}
+        for shape in cell.shapes(lib.layer("met3_label")).each(db.Shapes.STexts):
+            x = shape.text.x
+            pins[shape.text.string] = db.Box(x - STRAP // 2, outline.top - 500, x + STRAP // 2, outline.top)
+        lib.parts[key] = Part(cell, round_up(outline.right, 2 * COLUMN), outline.top, pins)
+    return lib.parts[key]
+
+
+def via_array(lib, cell, cut, box):
+    size, space = {"via": (VIA, 170), "via2": (VIA2, 200), "via3": (VIA2, 200)}[cut]
+    lib.cuts(cell, cut, box.left + 100, box.bottom + 100, box.right - 100, box.top - 100, size, space)
+
+
+def assemble(lib, name, tiers, probes=()):
+    """Draw a top cell from rows of blocks and passive devices.
+
+    Tiers are listed bottom to top as in block(), with ("rail",) for a VSS
+    rail. Blocks take part in a row through their port pins, and reach VDD
+    and VSS through a pair of met4 bars that runs along each channel over
+    the tracks. A device's VSS terminal drops to the rail. probes are inner
+    nets to label."""
+    ports, devices = read_subckt(name)
+    cell = lib.layout.create_cell(name)
+
+    # Rows
+    rows = {}
+    for index, tier in enumerate(tiers):
+        if tier[0] != "row":
+            continue
+        below, above = tiers[index - 1][0], tiers[index + 1][0]
+        if below == "rail" and above == "channel":
+            facing, channel = "up", index + 1
+        elif above == "rail" and below == "channel":
+            facing, channel = "down", index - 1
+        else:
+            raise ValueError("row %d must lie between a rail and a channel" % index)
+        phase = PHASE_UP if facing == "up" else PHASE_DOWN
+        placed, x = [], 0
+        for entry in tier[1]:
+            device = devices[entry.lstrip("~")]
+            if device["kind"] == "block":
+                part, lift = block_part(lib, device["model"]), LIFT
+            else:
+                tied = frozenset(t for t, net in device["nets"].items() if net == "VSS")
+                part, lift = DRAWERS[device["model"]](lib, device, tied, phase), 0
+            nets = {terminal: device["nets"][terminal] for terminal in part.pins}
+            p = Placed(device["name"], part, nets, x, entry.startswith("~"))
+            p.block, p.lift = device["kind"] == "block", lift
+            placed.append(p)
+            x += part.width + GAP
+        rows[index] = {"placed": placed, "width": x - GAP, "facing": facing, "channel": channel,
+                       "height": max(p.part.height + p.lift for p in placed)}
+
+    # Placement
+    # Rows are centred on one axis. Parts of a row above a channel step
+    # towards the axis, the left half from the left and the right half from
+    # the right, until no pin lines up with a pin of the same metal across
+    # the channel, since the two stubs would meet whatever tracks they take.
+    # A mirrored pair then steps alike.
+    def pin_x(p, box):
+        return p.x + (p.part.width - box.center().x if p.mirror else box.center().x)
+
+    def pins_of(p):
+        metal = "met3" if p.block else "met1"
+        return [(pin_x(p, box), p.nets[terminal], metal) for terminal, box in p.part.pins.items()]
+
+    def clear(p, across):
+        return not any(metal == other and net != net_across and abs(x - x_across) < SEPARATION[metal]
+                       for x, net, metal in pins_of(p) for x_across, net_across, other in across)
+
+    core = max(row["width"] for row in rows.values())
+    for _ in range(20):
+        across = {}
+        for row in rows.values():
+            if row["facing"] == "up":
+                x = (core - row["width"]) // 2
+                for p in row["placed"]:
+                    p.x, x = x, x + p.part.width + GAP
+                    across.setdefault(row["channel"], []).extend(pins_of(p))
+        grown = False
+        for row in rows.values():
+            if row["facing"] != "down":
+                continue
+            facing = across.get(row["channel"], [])
+            half = (len(row["placed"]) + 1) // 2
+            x = (core - row["width"]) // 2
+            for p in row["placed"][:half]:
+                p.x = x
+                while not clear(p, facing):
+                    p.x += 2 * COLUMN
+                x = p.x + p.part.width + GAP
+            middle = x
+            x = (core + row["width"]) // 2
+            for p in reversed(row["placed"][half:]):
+                p.x = x - p.part.width
+                while not clear(p, facing):
+                    p.x -= 2 * COLUMN
+                x = p.x - GAP
+            if middle > x + GAP:
+                row["width"] += round_up(middle - x - GAP, 4 * COLUMN)
+                grown = True
+        core = max(row["width"] for row in rows.values())
+        if not grown:
+            break
+    else:
+        raise ValueError("%s: rows did not settle" % name)
+
+    # Pins in each channel
+    pins = {index: [] for index, tier in enumerate(tiers) if tier[0] == "channel"}
+    for index, row in rows.items():
+        for p in row["placed"]:
+            for terminal, box in p.part.pins.items():
+                pins[row["channel"]].append({"net": p.nets[terminal], "x": pin_x(p, box), "placed": p, "box": box,
+                                             "from_below": row["facing"] == "up"})
+
+    # Straps
+    places = {}
+    for channel, found in pins.items():
+        for pin in found:
+            places.setdefault(pin["net"], set()).add(channel)
+    left_side = [net for net in SUPPLIES if net in ports] + [net for net in ports if net not in SUPPLIES]
+    right_side = []
+    for net, where in places.items():
+        if net not in ports and net not in SUPPLIES and len(where) > 1:
+            xs = [pin["x"] for found in pins.values() for pin in found if pin["net"] == net]
+            (left_side if sum(xs) / len(xs) < core / 2 else right_side).append(net)
+    widths = {net: SUPPLY if net in SUPPLIES else STRAP for net in left_side + right_side}
+    straps, cursor = {}, 0
+    for net in left_side:
+        straps[net] = cursor + widths[net] // 2
+        cursor += widths[net] + STUB_PITCH - STRAP
+    x0 = round_up(cursor + CORE_MARGIN, 2 * COLUMN)
+    cursor = x0 + core + CORE_MARGIN
+    for net in right_side:
+        straps[net] = cursor + widths[net] // 2
+        cursor += widths[net] + STUB_PITCH - STRAP
+    supplies = {net: [straps[net]] for net in SUPPLIES if net in straps}
+    for net in reversed(SUPPLIES):
+        if net in supplies:
+            supplies[net].append(cursor + SUPPLY // 2)
+            cursor += SUPPLY + STUB_PITCH - STRAP
+    total = round_up(cursor, 2 * COLUMN)
+
+    # Track slots
+    slots = {}
+    for channel, found in pins.items():
+        spans = {}
+        for pin in found:
+            if pin["net"] not in SUPPLIES:
+                spans.setdefault(pin["net"], []).append(x0 + pin["x"])
+        intervals = []
+        for net, xs in spans.items():
+            if net in straps:
+                intervals.append((min(xs + [straps[net]]) - 185, max(xs + [straps[net]]) + 185, net))
+            elif len(xs) > 1:
+                intervals.append((min(xs) - 185, max(xs) + 185, net))
+            else:
+                print("%s: net %s has a single pin" % (name, net), file=sys.stderr)
+        slots[channel] = (intervals,) + pack(intervals)
+
+    # Vertical stack
+    heights = []
+    for index, tier in enumerate(tiers):
+        if tier[0] == "rail":
+            heights.append(TOP_RAIL)
+        elif tier[0] == "row":
+            heights.append(rows[index]["height"])
+        else:
+            tracks = 2 * CHANNEL_END + max(0, slots[index][2] - 1) * TRACK
+            heights.append(max(tracks, 2 * SUPPLY_BAR + 3 * BAR_SPACE))
+    bottoms = [sum(heights[:i]) for i in range(len(tiers))]
+    height = sum(heights)
+
+    # Rails and supply bars
+    bars = {}
+    for index, tier in enumerate(tiers):
+        y = bottoms[index]
+        if tier[0] == "rail":
+            lib.box(cell, "met1", 0, y, total, y + TOP_RAIL)
+            for x in supplies.get("VSS", []):
+                pad = db.Box(x - SUPPLY // 2, y, x + SUPPLY // 2, y + TOP_RAIL)
+                lib.box(cell, "met2", pad.left, pad.bottom, pad.right, pad.top)
+                via_array(lib, cell, "via", pad)
+                via_array(lib, cell, "via2", pad)
+        elif tier[0] == "channel":
+            low = y + BAR_SPACE
+            high = y + heights[index] - BAR_SPACE - SUPPLY_BAR
+            bars[index] = {"VSS": (low, low + SUPPLY_BAR), "VDD": (high, high + SUPPLY_BAR)}
+            for net, (bottom, top) in bars[index].items():
+                lib.box(cell, "met4", 0, bottom, total, top)
+                for x in supplies.get(net, []):
+                    via_array(lib, cell, "via3", db.Box(x - SUPPLY // 2, bottom, x + SUPPLY // 2, top))
+
+    # Rows
+    # Devices stand on the rail, and blocks keep to the channel
+    for index, row in rows.items():
+        y0, y1 = bottoms[index], bottoms[index] + heights[index]
+        for p in row["placed"]:
+            left, right = x0 + p.x, x0 + p.x + p.part.width
+            if row["facing"] == "up":
+                y = y1 - p.part.height if p.block else y0
+                p.trans = db.Trans(db.Trans.M90, right, y) if p.mirror else db.Trans(db.Trans.R0, left, y)
+            else:
+                y = y0 + p.part.height if p.block else y1
+                p.trans = db.Trans(db.Trans.R180, right, y) if p.mirror else db.Trans(db.Trans.M0, left, y)
+            cell.insert(db.CellInstArray(p.part.cell.cell_index(), p.trans))
+
+    # Channels
+    track_y = {}
+    stubs = []
+    for index, (intervals, slot_of, _) in slots.items():
+        for left, right, net in intervals:
+            y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
+            track_y.setdefault(net, []).append((y, left))
+            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
+            if net in straps:
+                x = straps[net]
+                lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+                lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+        for pin in pins[index]:
+            net, p = pin["net"], pin["placed"]
+            x = x0 + pin["x"]
+            box = pin["box"].transformed(p.trans)
+            edge = box.bottom if pin["from_below"] else box.top
+            if net in SUPPLIES:
+                if not p.block:
+                    raise ValueError("%s: %s must reach %s through the rail" % (name, p.name, net))
+                bottom, top = bars[index][net]
+                low, high = (edge, top) if pin["from_below"] else (bottom, edge)
+                lib.box(cell, "met3", x - STUB // 2, low, x + STUB // 2, high)
+                via_array(lib, cell, "via3", db.Box(x - STUB // 2, bottom, x + STUB // 2, top))
+                stubs.append(("met3", x, low, high, pin["from_below"], net))
+            elif net not in slot_of:
+                continue
+            elif p.block:
+                y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
+                low, high = (edge, y + 200) if pin["from_below"] else (y - 200, edge)
+                lib.box(cell, "met3", x - STUB // 2, low, x + STUB // 2, high)
+                lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+                lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+                stubs.append(("met3", x, low, high, pin["from_below"], net))
+            else:
+                y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
+                low, high = (edge, y + 160) if pin["from_below"] else (y - 160, edge)
+                lib.box(cell, "met1", x - 130, low, x + 130, high)
+                lib.box(cell, "via", x - 75, y - 75, x + 75, y + 75)
+                stubs.append(("met1", x, low, high, pin["from_below"], net))
+
+    # Stubs from facing rows must not meet
+    for i, (metal, x, low, high, up, net) in enumerate(stubs):
+        for other, x_other, low_other, high_other, up_other, net_other in stubs[i + 1:]:
+            if metal == other and up != up_other and net != net_other and abs(x - x_other) < SEPARATION[metal]:
+                if low < high_other + 300 and low_other < high + 300:
+                    raise ValueError("%s: stubs of %s and %s meet at x = %.2f um" % (name, net, net_other, x / 1000))
+
+    # Straps, ports and probes
+    for net, x in straps.items():
+        if net in ports:
+            low, high = 0, height
+        else:
+            ys = [y for y, _ in track_y[net]]
+            low, high = min(ys) - 185, max(ys) + 185
+        lib.box(cell, "met3", x - widths[net] // 2, low, x + widths[net] // 2, high)
+    for net, places in supplies.items():
+        lib.box(cell, "met3", places[1] - SUPPLY // 2, 0, places[1] + SUPPLY // 2, height)
+    for net in ports:
+        for x in supplies.get(net, [straps[net]]):
+            lib.label(cell, "met3", net, db.Box(x - widths[net] // 2, height - 500, x + widths[net] // 2, height))
+    for net in probes:
+        y, left = min(track_y[net])
+        cell.shapes(lib.layer("met2_label")).insert(db.Text(net, db.Trans(left + 300, y)))
+
+    return cell
+
+
+def osota(lib):
+    # The two halves are mirror images about the main OTA. Each nulling
+    # amplifier has its pins at its outer edge, under its own switches and
+    # next to its hold capacitors. The main path's hold capacitors close the
+    # amplifier row at both ends.
+    a_switches = ["xsaoz", "xsamz", "xsaiz", "xsanz", "xsaic", "xsanc", "xsaoc", "xsamc", "xsapp", "xsapn"]
+    b_switches = ["~" + name.replace("xsa", "xsb") for name in reversed(a_switches)]
+    return assemble(lib, "osota", [
+        ("rail",),
+        ("row",     ["xchmp", "xnulla", "xmain", "~xnullb", "~xchmn"]),
+        ("channel",),
+        ("row",     ["xchap", "xchan"] + a_switches + ["xpre", "xphase"] + b_switches + ["~xchbn", "~xchbp"]),
+        ("rail",),
+    ], probes=["AHP", "AHN", "BHP", "BHN", "HMP", "HMN", "AOP", "AON", "BOP", "BON", "AIP", "AIN", "BIP", "BIN",
+               "PRP", "PRN", "AZA", "CRA", "AZB", "CRB", "PCA", "PCB"])
+
+
 BLOCKS = {
     "az_switch": az_switch,
     "pre_buf":   pre_buf,
     "phase_drv": phase_drv,
     "null_amp":  null_amp,
+    "ota_main":  ota_main,
+    "osota":     osota,
 }
 
 
@@ -881,6 +1230,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw osota's blocks as GDS.")
     parser.add_argument("--out", default="build/layout")
     parser.add_argument("--cell", choices=sorted(BLOCKS), action="append")
+    parser.add_argument("--png", help="also draw osota.gds into this PNG")
     args = parser.parse_args()
 
     os.makedirs(args.out, exist_ok=True)
@@ -891,6 +1241,23 @@ def main():
         lib.layout.write(path)
         box = top.dbbox()
         print("%-10s %8.2f x %6.2f um  %s" % (name, box.width(), box.height(), path))
+
+    if args.png:
+        picture(os.path.join(args.out, "osota.gds"), args.png)
+
+
+# ---- Picture ------------------------------------------------------------------
+
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
+                                       "tech", "sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1600, 480)
 
 
 if __name__ == "__main__":

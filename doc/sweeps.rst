@@ -1,0 +1,106 @@
+.. ------------------------------------------------------------------------------
+.. sweeps.rst    results of the long runs kept out of CI
+.. ------------------------------------------------------------------------------
+
+=========================
+mote-nuller long runs
+=========================
+
+The runs below take too long for CI and are make targets (Makefile, section
+"Long runs outside CI"). Each writes under build/sweeps/. All are on the
+schematic with estimated wire loads.
+
+1. Offset over 100 mismatch samples
+===================================
+
+`make mismatch` runs the offset bench at tt with 100 fixed-seed mismatch
+samples and prints the statistics of the two rows that read it. The run was
+made on the circuit with the output precharge, the nulling amplifier's input
+pair at W = 32 um and the resistors at the kit's 0.69 um width.
+
+The results are listed in the following table.
+
+===================  =========  ========  ========  =========  ===============
+row                  limit      worst     mean      sigma      over the limit
+===================  =========  ========  ========  =========  ===============
+offset               50 uV      4.21 uV   1.45 uV   1.03 uV    0 of 100
+offset_modulator     32 uV      15.3 uV   5.49 uV   3.78 uV    0 of 100
+===================  =========  ========  ========  =========  ===============
+
+The worst samples are 60 (offset) and 96 (offset_modulator). The histogram is
+doc/plots/offset_hist.png. An earlier run of the same target on the
+three-times-wider nulling input pair gave 3.68 uV and 14.3 uV worst.
+
+2. Crossings of the ranges
+==========================
+
+`make crossings` runs each block's shortest bench once at the crossings that
+the specification's ranges allow, without mismatch: ss at 1.7 V and -20 C
+(ss_cold), ff at 1.7 V and 85 C (ff_lowv_hot), ss at 1.7 V and -20 C with low
+R and C (ss_lowrc), and ff at 1.9 V and 85 C with high R and C (ff_highrc).
+The AC benches also run at -20 C and 85 C at each of these.
+
+The worst figure of each row over the four crossings is listed in the
+following table.
+
+==========================  ============  ====================  =================
+row                         limit         worst                 at
+==========================  ============  ====================  =================
+offset_injected             50 uV         6.06 uV               ff_lowv_hot
+ugf                         15 MHz        24.6 MHz              ff_highrc, 85 C
+main_pm                     60 deg        63.0 deg              ss_lowrc, 85 C
+main_cm_pm                  45 deg        57.7 deg              ss_lowrc, -20 C
+null_pm                     45 deg        89.3 deg              ss_lowrc, 85 C
+null_cm_pm                  45 deg        70.9 deg              ff_highrc, -20 C
+null_gain                   90 dB         96.5 dB               ff_lowv_hot, 85 C
+null_headroom               50 mV         63.9 mV               ss_cold, -20 C
+int2_pm                     60 deg        61.5 deg              ff_highrc, -20 C
+int2_cm_pm                  45 deg        61.3 deg              ss_lowrc, 85 C
+int2_gbw                    30 MHz        32.7 MHz              ss_cold, 85 C
+comparator_delay            31.25 ns      22.5 ns               ss_cold
+comparator_resolve          10 ns         1.15 ns               ss_lowrc
+op_margin                   50 mV         64.1 mV               ss_cold
+==========================  ============  ====================  =================
+
+No block stopped working and no row was missed at a crossing. The offset and
+comparator offset benches ran without mismatch here, so their symmetric
+figures (under 4 uV and 0 mV) show only that the loops settle, and the DAC
+bench reads 0 uV for the same reason. The modulator itself was not run at the
+crossings.
+
+3. Sine records
+===============
+
+`make sine` runs the whole transistor modulator on a coherent sine of 7 periods
+in 4096 clocks (4375 Hz), after 512 clocks (200 us) of settling, at -6 and
+-12 dBFS, each at reltol 2e-3 and 2e-4. The bitstream is read just after each
+falling clock edge and analysed with a Hann window, which leaves the tone in
+three bins. The in-band error is the mean of the bins that hold neither DC,
+the tone nor a harmonic, over the 32 bins of the band. The ideal loop with the
+same coefficients runs on the same tone and length. The low-passed error is
+the bitstream through a brick-wall band filter less its tone, and its search
+leaves out the first and last sixteenth of the record, where the circular
+filter rings.
+
+The first -6 dBFS run was made on the circuit with the output precharge and
+the retiming gate closed at the falling edge, but with the first-cut nulling
+amplifier, before its noise redesign. The other runs were made on the circuit
+as it stands, with the resistors at the kit's 0.69 um width.
+
+The results are listed in the following table. Harmonics are in dBc and the
+in-band error excludes them. A harmonic below the error floor is read as one
+bin of that floor (-80.4 dBc at -6 dBFS) and written as floor.
+
+==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
+level       reltol   SNDR      ideal loop  in-band error   ideal error    HD2/HD3     HD4           conflict
+==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
+-6 dBFS (*) 2e-3     64.3 dB   73.4 dB     -63.4 dBc       -73.3 dBc      below floor below floor   0 ns
+-6 dBFS     2e-3     65.87 dB  73.43 dB    -65.32 dBc      -73.26 dBc     floor       floor         0 ns
+-12 dBFS    2e-3     66.85 dB  68.78 dB    -66.89 dBc      -67.61 dBc     -81.9/-81.9 -76.1         0 ns
+==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
+
+SINE_PENDING
+
+(*) First-cut nulling amplifier. The largest low-passed error is 377 uV at
+1557 us in the -6 dBFS run and 330 uV at 366.8 us in the -12 dBFS run, both at
+2e-3, against 753 uV in the first run. A run at 2e-3 takes about 50 minutes of CPU time.
