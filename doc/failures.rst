@@ -161,6 +161,27 @@ Each entry gives what failed, its cause and the fix.
    folded by a loop in both directions in ota_ac and null_ac, and the same run
    reads 70.5 degrees. int2_ac already used a floor.
 
+2.11 Wire-load estimates below the drawn core
+   The drawn blocks carry more wiring than the schematics' estimated loads.
+   Magic's extraction of the drawn null_amp gives about 110 fF on each folding
+   node against 10 fF, and 74 and 114 fF on its outputs. The drawn ota_main
+   gives 193 and 220 fF on its outputs against 51 fF, and 56 fF on the Miller
+   nodes against 6 fF, most of it from the channel tracks that run the length
+   of each row. The main path still meets its limits on the extracted osota
+   (ugf 23.6 MHz worst in signoff/osota.toml). The rows of
+   signoff/mote_nuller.toml still run on the schematic with the estimates.
+
+2.12 Summing-node coupling in the drawn top level (open)
+   A scratch run of the offset bench on the extracted osota at tt, without
+   mismatch, reads 104.9 uV at the OTA input and 370.9 uV at the modulator
+   input, with a mean kick current of 1.6 nA, against 1.2 uV on the schematic.
+   In the extracted netlist INN couples 55 fF to OUTP, 19 fF to HMP and 16 fF
+   to the phase net AZB, and INP couples to none of them, because the two
+   summing-node tracks of the top-level channel have different neighbours.
+   The fix is a symmetric top-level channel with INP and INN between shields,
+   and the case stays on the pending list until the offset rows run on the
+   extracted core.
+
 3. Nulling amplifier, switches and phase driver
 ===============================================
 
@@ -325,3 +346,10 @@ Each entry gives what failed, its cause and the fix.
    StrongARM's tail and reset devices. The comparator bench gives 22.5 ns of
    fixed delay and 1.20 ns of decision at 1 uV at ss_cold, and now takes about
    93 s of CPU at tt.
+
+4.14 Comparator offset after the held reset (open)
+   With the StrongARM's tail and reset moved behind two more inverters (4.13),
+   comparator_offset reads 1.7 mV worst at tt (sample 8), and 6 of its 24
+   mismatch samples exceed the 1 mV share, against 0.9 mV worst before (whole
+   sign-off run on a clean clone). The row is on the pending list until the
+   comparator is redesigned.
