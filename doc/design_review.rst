@@ -311,7 +311,7 @@ sound. Mismatch, layout and drift were not checked in this round.
 
 The state of each case is given in the following table. Figures are the worst
 of the row's runs in the whole sign-off run of signoff/mote_nuller.toml at tt,
-ss_cold and ff_hot on the schematic (CI_RUN), unless a make target is named.
+ss_cold and ff_hot on the schematic (bash .ci/run on a clean clone of commit 5599c7c), unless a make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -326,44 +326,44 @@ ss_cold and ff_hot on the schematic (CI_RUN), unless a make target is named.
    * - DR2
      - fixed
      - Two nulling amplifiers in ping-pong share Chm. gating_0p45 and
-       gating_0p5625 read GATING_FIGS from the gating bench.
+       gating_0p5625 read 4.20 uV and 2.31 uV worst over their four alignments at tt from the gating bench.
    * - DR3
      - fixed
-     - Chn is 8 pF a side. noise reads NOISE_FIG (estimate from .noise).
+     - Chn is 8 pF a side. noise reads 20.5 uVrms worst (ff_hot) (estimate from .noise).
    * - DR4, L1
      - fixed
-     - offset_injected OI_FIG, offset_injected_modulator OIM_FIG and
-       offset_injected_budget OIB_FIG. The planted fault precharge_swapped
+     - offset_injected 6.37 uV, offset_injected_modulator 12.8 uV and
+       offset_injected_budget 5.22 uV (worst at ff_hot). The planted fault precharge_swapped
        moves offset_injected_modulator over its limit.
    * - DR5, L4
      - fixed
-     - subpath_pm SP_PM, subpath_peak SP_PEAK, subpath_settle SP_SETTLE.
+     - subpath_pm 76.9 deg, subpath_peak 708 uV, subpath_settle 2.5 periods.
    * - DR6
      - partly
      - Every bench has its time-out. A modulator run takes about 7 CPU
        minutes, over the 4 planned.
    * - DR7
      - fixed
-     - int2_gbw INT2_GBW, int2_pm INT2_PM.
+     - int2_gbw 32.7 MHz, int2_pm 61.7 deg.
    * - DR8
      - fixed
-     - int2_swing INT2_SWING.
+     - int2_swing 480 mV (ss_cold).
    * - DR9, F2
      - fixed
-     - comparator_delay CMP_DELAY and comparator_resolve CMP_RESOLVE.
+     - comparator_delay 22.5 ns and comparator_resolve 1.20 ns (ss_cold).
    * - R1, L5
      - fixed
      - The gating bench agrees within 0.1 uV at reltol 1e-4 and 1e-5
        (doc/failures.rst, 1.6).
    * - R2
-     - fixed
-     - comparator_offset CMP_OFFSET over 24 samples.
+     - open, listed
+     - comparator_offset 1.7 mV worst over 24 samples since the held reset of F2, over the 1 mV share and listed (doc/failures.rst, 4.14).
    * - R3
      - fixed
-     - dac_offset DAC_OFFSET over 24 samples.
+     - dac_offset 4.85 uV over 24 samples.
    * - R4
      - fixed
-     - offset_modulator OM_FIG over 24 samples, and 15.3 uV worst over 100
+     - offset_modulator 12.1 uV over 24 samples, and 15.3 uV worst over 100
        samples at tt (make mismatch).
    * - R5
      - fixed
@@ -374,15 +374,16 @@ ss_cold and ff_hot on the schematic (CI_RUN), unless a make target is named.
      - As L1.
    * - L3
      - fixed
-     - noise NOISE_FIG with every term printed, noise_unlisted NU_FIG.
+     - noise 20.5 uVrms worst (ff_hot) with every term printed, noise_unlisted 0.088 uVrms.
    * - L6
      - fixed
-     - op_margin OP_MARGIN, null_headroom NULL_HEADROOM.
+     - op_margin 65.5 mV, null_headroom 65.4 mV.
    * - L7, L10
      - open
-     - make sine gave 64.3 dB of SNDR at -6 dBFS and reltol 2e-3 against 73.4
-       dB for the ideal loop. The runs at 2e-4 did not finish within the time
-       available, so convergence is not shown (doc/sweeps.rst).
+     - make sine gives 65.9 dB of SNDR at -6 dBFS and reltol 2e-3 against
+       73.4 dB for the ideal loop, and 66.9 dB at -12 dBFS against 68.8 dB.
+       The runs at 2e-4 have not finished, so convergence is not shown
+       (doc/sweeps.rst, pending key sine_convergence).
    * - L8
      - open, listed
      - Waits for the model.

@@ -62,6 +62,8 @@ comparator_resolve          10 ns         1.15 ns               ss_lowrc
 op_margin                   50 mV         64.1 mV               ss_cold
 ==========================  ============  ====================  =================
 
+The run was made before the nulling input pair returned to W = 32 um and
+before the resistors were redrawn at 0.69 um, and has not been repeated since.
 No block stopped working and no row was missed at a crossing. The offset and
 comparator offset benches ran without mismatch here, so their symmetric
 figures (under 4 uV and 0 mV) show only that the loops settle, and the DAC
@@ -99,7 +101,13 @@ level       reltol   SNDR      ideal loop  in-band error   ideal error    HD2/HD
 -12 dBFS    2e-3     66.85 dB  68.78 dB    -66.89 dBc      -67.61 dBc     -81.9/-81.9 -76.1         0 ns
 ==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
 
-SINE_PENDING
+The runs at reltol 2e-4 have not finished. One at -12 dBFS was started on the
+present circuit and had run for over two hours without ending, so the
+agreement within 1 dB that would show the figures converged is not shown, and
+the case stays on the pending list (sine_convergence). The causes of the gap
+at -6 dBFS (the handover's signal-dependent residual, DAC inter-symbol
+interference, the first integrator's input stage under the clock-rate steps)
+have not yet been separated by probes.
 
 (*) First-cut nulling amplifier. The largest low-passed error is 377 uV at
 1557 us in the -6 dBFS run and 330 uV at 366.8 us in the -12 dBFS run, both at

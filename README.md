@@ -16,8 +16,15 @@ nulling amplifiers, each auto-zeroed at 160 kHz, take turns in ping-pong and
 correct it through an auxiliary input pair, so the summing node is sensed
 without a gap. Before each handover a pair of followers brings the incoming
 amplifier's outputs to the level of the shared hold capacitors, so the
-handover shares no charge with them. A resonator T-network from the second integrator back to the
-first summing node places the noise-transfer zeros in the band.
+handover shares no charge with them. A resonator T-network from the second
+integrator back to the first summing node places the noise-transfer zeros in
+the band.
+
+The offset-stabilized OTA (osota) is drawn by one klayout.db script,
+layout/osota.py, in rows of devices facing routing channels. The input pairs
+of the main OTA and of both nulling amplifiers, and the auxiliary pairs, are
+common-centroid (ABBA by unit) with dummies, and the two nulling amplifiers
+are mirror images about the main OTA. The other blocks are schematics.
 
 ## 1. Block diagram
 
@@ -55,119 +62,172 @@ table.
 
 ## 2. Results
 
-The figures below come from the whole `signoff run signoff/mote_nuller.toml`
-that `bash .ci/run` makes on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R and C) and
-ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch samples where
-a row asks for them. Every figure is from the schematic with estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout or
-from the model. The runs at the crossings of the ranges (slow and cold, fast
-and hot at low supply) have not been made. Each figure is the worst over the
-row's runs, at the corner given.
+The figures below come from the whole sign-off run that `bash .ci/run` makes
+on a clean clone (the run of commit 5599c7c), at the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C),
+with 8 fixed-seed mismatch samples a corner where a row asks for them. Each
+figure is the worst over the row's runs. No figure comes from the model, which
+is not built yet.
 
-The specification's rows are listed in the following table.
+Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
+LVS and the main-path UGF on its extracted netlist. signoff/mote_nuller.toml
+holds the whole modulator, and there osota is still simulated from its
+schematic with estimated wire loads, because the extracted core misses the
+offset rows (section 5).
 
-| row                | limit             | worst figure        | at                       | bench            | status  |
-|--------------------|-------------------|---------------------|--------------------------|------------------|---------|
-| offset             | <= 50 uV          | 13.8 uV             | tt, sample 4 (24 runs)   | offset           | met     |
-| offset_injected    | <= 50 uV          | 35.0 uV             | ss_cold, -10 mV, -10 mV  | offset_injected  | met     |
-| ugf                | >= 15 MHz         | 22.8 MHz            | ss_cold, 85 C            | ota_ac           | met     |
-| noise (estimate)   | <= 25 uVrms       | 26.7 uVrms          | ff_hot                   | noise            | pending |
-| drift (stretch)    | <= 0.1 uV/C       | 0.019 uV/C          | ff_hot                   | drift            | met     |
-| main_pm            | >= 60 deg         | 64.3 deg            | ff_hot, 85 C             | ota_ac           | met     |
-| main_cm_pm         | >= 45 deg         | 57.5 deg            | ff_hot, -20 C            | ota_ac           | met     |
-| null_pm            | >= 45 deg         | 89.7 deg            | ff_hot, 85 C             | null_ac          | met     |
-| null_cm_pm         | >= 45 deg         | 69.3 deg            | ff_hot, -20 C            | null_ac          | met     |
-| int2_pm            | >= 60 deg         | 61.9 deg            | ff_hot, -20 C            | int2_ac          | met     |
-| int2_cm_pm         | >= 45 deg         | 79.8 deg            | ff_hot, 85 C             | int2_ac          | met     |
-| subpath_stability  | <= 50 uV          | 1.5e-6 uV           | ss_cold                  | subpath_pulse    | met     |
-| ones_density       | 0.73 to 0.77      | 0.7519              | tt (0.7490 ss, 0.7500 ff)| modulator        | met     |
-| function_typical   | <= 0.02           | 0.0019              | tt, +0.45 V              | modulator        | met     |
-| startup            | <= 20 us          | 0.73 us             | ss_cold                  | modulator        | met     |
-| power              | <= 2.7 mW         | 2.12 mW             | tt                       | modulator        | met     |
-| sndr, sndr_stretch | >= 74 dB, 76 dB   | none                |                          | model            | pending |
-| agreement          | <= 0.01           | none                |                          | agreement        | pending |
-| decimator_*        | 0 errors, slack 0 | none                |                          | decimator        | pending |
+The drawn core's rows are listed in the following table.
 
-At tt the whole modulator gives ones-densities of 0.2499, 0.5000 and 0.7519 for
--0.45, 0 and +0.45 V DC, against 0.25, 0.5 and 0.75.
+| row or check | limit                         | figure                          | source            | status |
+|--------------|-------------------------------|---------------------------------|-------------------|--------|
+| drc          | no marker (KLayout and Magic) | none                            | layout            | met    |
+| lvs          | match                         | 570 devices and 12 ports match  | layout            | met    |
+| ugf          | >= 15 MHz                     | 23.59 MHz (ss_cold, 85 C)            | extracted         | met    |
+| area         |                               | 164,045 um2 (782.9 x 209.5 um)  | layout            |        |
+
+The specification's rows of the modulator are listed in the following table.
+
+| row                       | limit        | worst figure    | at                                   | bench           | status  |
+|---------------------------|--------------|-----------------|--------------------------------------|-----------------|---------|
+| offset                    | <= 50 uV     | 2.802 uV        | ss_cold, sample 5                    | offset          | met     |
+| offset_injected           | <= 50 uV     | 6.37 uV         | ff_hot, -10 mV and -10 mV            | offset_injected | met     |
+| ugf                       | >= 15 MHz    | 24.61 MHz       | ss_cold, 85 C                        | ota_ac          | met     |
+| noise (estimate)          | <= 25 uVrms  | 20.5 uVrms      | ff_hot                               | noise           | met     |
+| main_pm                   | >= 60 deg    | 63.77 deg       | ff_hot, 85 C                         | ota_ac          | met     |
+| main_cm_pm                | >= 45 deg    | 60.09 deg       | ff_hot, -20 C                        | ota_ac          | met     |
+| null_pm                   | >= 45 deg    | 89.37 deg       | ff_hot, 85 C                         | null_ac         | met     |
+| null_cm_pm                | >= 45 deg    | 69.09 deg       | ff_hot, -20 C                        | null_ac         | met     |
+| int2_pm                   | >= 60 deg    | 61.71 deg       | ff_hot, -20 C                        | int2_ac         | met     |
+| int2_cm_pm                | >= 45 deg    | 58.8 deg        | ff_hot, 85 C                         | int2_ac         | met     |
+| subpath_stability         | <= 50 uV     | 3.744 uV        | ss_cold                              | subpath_pulse   | met     |
+| ones_density              | 0.73 to 0.77 | 0.7481          | ss_cold, +0.45 V                     | modulator       | met     |
+| function_typical          | <= 0.02      | 0.001929        | tt, -0.45 V                          | modulator       | met     |
+| startup                   | <= 20 us     | 0.7959 us       | ss_cold, +0.45 V                     | modulator       | met     |
+| power                     | <= 2.7 mW    | 2.168 mW        | tt, +0.45 V                          | modulator       | met     |
+| drift (stretch)           | <= 0.1 uV/C  | 0.0125 uV/C     | ff_hot                               | drift           | met     |
+| sndr, sndr_stretch        | >= 74, 76 dB | none            |                                      | model           | pending |
+| agreement                 | <= 0.01      | none            |                                      | agreement       | pending |
+| decimator_*               | 0 errors     | none            |                                      | decimator       | pending |
 
 The project's own rows, which cover the design review's findings, are listed in
 the following table.
 
-| row               | limit        | worst figure | at                          | bench       | status  |
-|-------------------|--------------|--------------|-----------------------------|-------------|---------|
-| offset_modulator  | <= 32 uV     | 32.96 uV     | tt, sample 4 (24 runs)      | offset      | pending |
-| gating_0p45       | <= 25 uV     | 23.0 uV      | tt, fourth alignment        | modulator   | met (*) |
-| gating_0p5625     | <= 25 uV     | 24.9 uV      | tt                          | modulator   | met (*) |
-| comparator_offset | <= 1.0 mV    | 0.9 mV       | tt, sample 7 (24 runs)      | comparator  | met     |
-| comparator_delay  | <= 31.25 ns  | 22.5 ns      | ss_cold                     | comparator  | met     |
-| comparator_resolve| <= 10 ns     | 1.1 ns       | ss_cold                     | comparator  | met     |
-| dac_offset        | <= 5 uV      | 4.85 uV      | ss_cold, sample 8 (24 runs) | dac_dc      | met     |
-| int2_gbw          | >= 30 MHz    | 32.6 MHz     | ss_cold, 85 C               | int2_ac     | met     |
-| int2_swing        | <= 600 mV    | 553 mV       | ff_hot                      | modulator   | met     |
-| null_gain         | >= 90 dB     | 96.4 dB      | ff_hot, 85 C                | null_ac     | met     |
-| retiming_conflict | <= 50 ns     | 0 ns         | every corner, +0.45 V       | modulator   | met     |
+| row                       | limit        | worst figure    | at                                   | bench           | status  |
+|---------------------------|--------------|-----------------|--------------------------------------|-----------------|---------|
+| offset_modulator          | <= 32 uV     | 12.06 uV        | tt, sample 5                         | offset          | met     |
+| offset_injected_modulator | <= 50 uV     | 12.8 uV         | ff_hot, -10 mV and -10 mV            | offset_injected | met     |
+| offset_injected_budget    | <= 50 uV     | 5.223 uV        | ff_hot, +4 mV and +4 mV              | offset_injected | met     |
+| gating_0p45               | <= 25 uV     | 4.204 uV        | tt, first alignment                  | gating          | met     |
+| gating_0p5625             | <= 25 uV     | 2.308 uV        | tt, first alignment                  | gating          | met     |
+| comparator_offset         | <= 1.0 mV    | 1.7 mV          | tt, sample 8                         | comparator      | pending |
+| comparator_delay          | <= 31.25 ns  | 22.48 ns        | ss_cold                              | comparator      | met     |
+| comparator_resolve        | <= 10 ns     | 1.2 ns          | ss_cold                              | comparator      | met     |
+| dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          | met     |
+| int2_gbw                  | >= 30 MHz    | 32.75 MHz       | ss_cold, 85 C                        | int2_ac         | met     |
+| int2_swing                | <= 600 mV    | 479.8 mV        | ss_cold, +0.45 V                     | modulator       | met     |
+| null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | met     |
+| null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | met     |
+| noise_unlisted            | <= 1 uVrms   | 0.08775 uVrms   | ss_cold                              | noise           | met     |
+| op_margin                 | >= 50 mV     | 65.47 mV        | ss_cold                              | op_check        | met     |
+| subpath_pm                | >= 60 deg    | 76.86 deg       | ff_hot, 85 C                         | subpath_ac      | met     |
+| subpath_peak              | <= 1000 uV   | 707.5 uV        | ff_hot                               | subpath_pulse   | met     |
+| subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | met     |
+| retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | met     |
 
-The noise figure is an estimate from .noise plus the auto-zero folding term
-from the measured auto-zero bandwidth, because ngspice has no periodic noise
-analysis. (*) The gating rows' figure vx_mean_uv moves with the solver
-tolerance by more than its limit (doc/failures.rst, 1.6), so these rows are
-printed but their resolution stays on the pending list. The drift row runs
-without mismatch, so its bench puts 4 mV in series with the main and nulling
-pairs in place of a mismatch draw. The comparator's 1 uV decisions are taken at
-+/-1 uV about the threshold that a ramp of 0.1 mV steps finds, so the slower of
-the two runs at an overdrive of 0.1 mV or less, not exactly 1 uV.
+The noise figure is an estimate from .noise plus the auto-zero folding term,
+because ngspice has no periodic noise analysis. The drift row runs without
+mismatch, so its bench puts 4 mV in series with the main and nulling pairs in
+place of a mismatch draw. The comparator's 1 uV decisions are taken at +/-1 uV
+about the threshold that a ramp of 0.1 mV steps finds.
+
+The DC density rows carry the modulator bench's solver error. At tt and
++0.45 V the bench gives a ones-density of 0.74997 at its reltol of 2e-3, and a
+scratch copy at reltol 2e-4 gives 0.75001, so the density rows carry an error
+of about 5e-5, well under their 0.02 and 0.73 to 0.77 limits.
+
+The long runs outside CI (make mismatch, make crossings and make sine) are
+recorded in doc/sweeps.rst. Over 100 mismatch samples at tt the offset is
+4.21 uV worst (mean 1.45 uV, sigma 1.03 uV), and offset_modulator 15.3 uV
+worst. On a coherent sine at reltol 2e-3 the transistor modulator gives
+65.9 dB of SNDR at -6 dBFS against 73.4 dB for the ideal loop with the same
+coefficients, and 66.9 dB at -12 dBFS against 68.8 dB.
 
 ## 3. Commands
 
-Both commands do all the set-up that a fresh machine needs (`bash .ci/setup`
-installs patch, NumPy and pytest). Where make itself is missing, run
-`bash .ci/setup` first.
+Every command does the set-up that a fresh machine needs (`bash .ci/setup`
+installs patch, NumPy, pytest, Matplotlib and the klayout module). Where make
+itself is missing, run `bash .ci/setup` first.
 
 ```
+make test          # unit tests, the layout, then signoff run on each configuration in signoff/
+make layout        # GDS of osota and its blocks, and their LVS netlists, in build/layout/
 make modulator     # the whole modulator at tt, +0.45 V DC: ones-density and power
-make test          # unit tests, then signoff run on each configuration in signoff/
+make mismatch      # offset at tt over 100 mismatch samples, with its histogram
+make crossings     # each block's shortest bench at the crossings of the ranges
+make sine          # the transistor modulator on a coherent sine, -6 and -12 dBFS
 ```
 
-The project needs `signoff`, its sign-off command, on PATH, with ngspice and
-the sky130A kit under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failing item is on the pending list
-(signoff/pending), which CI prints.
+The layout picture doc/plots/osota_layout.png is drawn by
+`$PYTHON_EXE layout/osota.py --cell osota --png doc/plots/osota_layout.png`.
+
+The project needs `signoff`, its sign-off command, on PATH, with ngspice,
+Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list (signoff/pending), which CI prints.
 
 ## 4. Run times
 
-One run of each bench at tt, single-threaded, took the CPU time below
-(`/usr/bin/time`, six runs in parallel on 8 cores; the modulator figure is the
-wall time of its runs within the whole sign-off run, 8 in parallel).
+One run of each bench at tt, single-threaded, took about the CPU time below.
+The figures come from single runs at tt during development, timed with
+`/usr/bin/time` around `signoff sim`, on the circuit before its resistors were
+redrawn at 0.69 um, and are rounded. subpath_ac and op_check were not timed
+alone.
 
 | bench           | CPU time at tt | runs in a whole sign-off |
 |-----------------|----------------|--------------------------|
-| ota_ac          | 0.7 s          | 6                        |
-| null_ac         | 0.5 s          | 6                        |
-| int2_ac         | 1.0 s          | 6                        |
-| dac_dc          | 0.5 s          | 24                       |
-| noise           | 23 s           | 3                        |
-| offset          | 27 s           | 24                       |
-| offset_injected | 22 s           | 12                       |
-| subpath_pulse   | 82 s           | 3                        |
-| drift           | 48 s           | 3                        |
-| comparator      | 76 s           | 27                       |
-| modulator       | 4.8 to 5.4 min | 10                       |
+| ota_ac          | about 1 s      | 6, and 6 on the extracted osota |
+| null_ac         | about 1 s      | 6                        |
+| int2_ac         | about 1 s      | 6                        |
+| dac_dc          | about 1 s      | 24                       |
+| subpath_ac      | not timed      | 6                        |
+| op_check        | not timed      | 3                        |
+| noise           | 15 to 40 s     | 3                        |
+| offset          | about 30 s     | 24                       |
+| offset_injected | about 30 s     | 24                       |
+| drift           | about 50 s     | 3                        |
+| comparator      | about 93 s     | 27                       |
+| gating          | about 95 s     | 8                        |
+| subpath_pulse   | about 140 s    | 3                        |
+| modulator       | about 7.3 min  | 5                        |
 
-`bash .ci/run` on a clean clone took 13.0 minutes of wall time and 100 CPU
-minutes on 8 cores. It was not run on 2 cores, where the CPU time alone gives
-about 50 minutes, over the 30 minutes that CI aims at. A modulator run is over
-the 4 CPU minutes planned for it.
+Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
+
+`bash .ci/run` on a clean clone with an empty HOME took CI_WALL minutes of wall
+time and CI_CPU CPU minutes on 8 cores, while one long sine run held a ninth
+thread. On 2 cores the CPU time alone gives about CI_2CORE minutes, over the 30
+minutes that CI aims at.
 
 ## 5. Open items
 
 Every item that is not met or not built stands in signoff/pending with its
-reason and best figure, and CI prints that list. These are the noise estimate at
-ff_hot, the project row offset_modulator, the resolution of the gating rows,
-the model with its SNDR and agreement rows, the decimator and its flow, the
-layout of the offset-stabilized OTA with its extracted rows, the corner
-crossings, the four planted faults and the datasheet.
+reason and best figure, and CI prints that list. These are the model with its
+SNDR and agreement rows, the decimator and its flow, the planted fault that
+moves a model figure, the logic fault and the datasheet. Besides those, five
+design items stay open:
+
+- The modulator's rows run on osota's schematic, because the extracted core
+  reads 104.9 uV of offset at the OTA input at tt. The top-level channel
+  couples INN, but not INP, to OUTP, HMP and a phase net (doc/failures.rst,
+  2.12).
+- comparator_offset reads 1.7 mV worst over 24 samples against its 1 mV
+  share, since the StrongARM's reset was held behind the retiming gate.
+- The sub-path corrects about +/-12 mV at ss_cold against the +/-20 mV of the
+  plan.
+- No bench measures the charge that the incoming nulling amplifier's inputs
+  take from the summing nodes at each handover.
+- The sine runs at reltol 2e-4 that would show the linearity figures converged
+  have not finished.
 
 Design failures met while building, with their causes and fixes, are kept in
-doc/failures.rst. The budgets are in doc/error_budget.rst and the design
-review's findings with their coverage in doc/design_review.rst.
+doc/failures.rst. The budgets are in doc/error_budget.rst, the design review's
+findings with their coverage in doc/design_review.rst, and the long runs in
+doc/sweeps.rst.
