@@ -614,6 +614,19 @@ def pack(intervals):
     return slots, len(ends)
 
 
+def track_intervals(name, spans, straps, reach):
+    """Channel spans of each net, widened to its strap where it has one."""
+    intervals = []
+    for net, xs in spans.items():
+        if net in straps:
+            intervals.append((min(xs + [straps[net]]) - 185, max(xs + [straps[net]]) + 185, net))
+        elif len(xs) > 1:
+            intervals.append((min(xs) - reach, max(xs) + reach, net))
+        else:
+            print("%s: net %s has a single pin" % (name, net), file=sys.stderr)
+    return intervals
+
+
 def block(lib, name, tiers, centred=False):
     """Draw one block from its tiers, listed bottom to top.
 
@@ -684,15 +697,8 @@ def block(lib, name, tiers, centred=False):
     # Track slots
     slots = {}
     for channel, nets in pins.items():
-        intervals = []
-        for net, xs in nets.items():
-            xs = [x0 + x for x in xs]
-            if net in straps:
-                intervals.append((min(xs + [straps[net]]) - 185, max(xs + [straps[net]]) + 185, net))
-            elif len(xs) > 1:
-                intervals.append((min(xs) - 180, max(xs) + 180, net))
-            else:
-                print("%s: net %s has a single pin" % (name, net), file=sys.stderr)
+        spans = {net: [x0 + x for x in xs] for net, xs in nets.items()}
+        intervals = track_intervals(name, spans, straps, 180)
         slots[channel] = (intervals,) + pack(intervals)
 
     # Vertical stack
@@ -1072,14 +1078,7 @@ def assemble(lib, name, tiers, probes=()):
         for pin in found:
             if pin["net"] not in SUPPLIES:
                 spans.setdefault(pin["net"], []).append(x0 + pin["x"])
-        intervals = []
-        for net, xs in spans.items():
-            if net in straps:
-                intervals.append((min(xs + [straps[net]]) - 185, max(xs + [straps[net]]) + 185, net))
-            elif len(xs) > 1:
-                intervals.append((min(xs) - 185, max(xs) + 185, net))
-            else:
-                print("%s: net %s has a single pin" % (name, net), file=sys.stderr)
+        intervals = track_intervals(name, spans, straps, 185)
         slots[channel] = (intervals,) + pack(intervals)
 
     # Vertical stack
