@@ -63,8 +63,11 @@ injected:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core first, so that the last line is the whole modulator's verdict
+SIGNED  := signoff/osota.toml signoff/mote_nuller.toml
+
 signoff:
-	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@set -e; for config in $(SIGNED) $(filter-out %.limits.toml $(SIGNED),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config; \
 	done
 
