@@ -311,7 +311,8 @@ sound. Mismatch, layout and drift were not checked in this round.
 
 The state of each case is given in the following table. Figures are the worst
 of the row's runs in the whole sign-off run of signoff/mote_nuller.toml at tt,
-ss_cold and ff_hot on the schematic (bash .ci/run on a clean clone of commit 5599c7c), unless a make target is named.
+ss_cold and ff_hot on the schematic, made by bash .ci/run on a clean clone,
+unless a make target is named.
 
 .. list-table::
    :header-rows: 1
