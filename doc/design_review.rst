@@ -383,8 +383,9 @@ unless a make target is named.
      - open
      - make sine gives 65.9 dB of SNDR at -6 dBFS and reltol 2e-3 against
        73.4 dB for the ideal loop, and 66.9 dB at -12 dBFS against 68.8 dB.
-       The runs at 2e-4 have not finished, so convergence is not shown
-       (doc/sweeps.rst, pending key sine_convergence).
+       At 2e-4 the -12 dBFS record gives 69.8 dB, 2.9 dB apart, so
+       convergence is not shown (doc/sweeps.rst, pending key
+       sine_convergence).
    * - L8
      - open, listed
      - Waits for the model.

@@ -99,12 +99,14 @@ level       reltol   SNDR      ideal loop  in-band error   ideal error    HD2/HD
 -6 dBFS (*) 2e-3     64.3 dB   73.4 dB     -63.4 dBc       -73.3 dBc      below floor below floor   0 ns
 -6 dBFS     2e-3     65.87 dB  73.43 dB    -65.32 dBc      -73.26 dBc     floor       floor         0 ns
 -12 dBFS    2e-3     66.85 dB  68.78 dB    -66.89 dBc      -67.61 dBc     -81.9/-81.9 -76.1         0 ns
+-12 dBFS    2e-4     69.78 dB  68.78 dB    -69.36 dBc      -67.61 dBc     floor       -82.4         0 ns
 ==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
 
-The runs at reltol 2e-4 have not finished. One at -12 dBFS was started on the
-present circuit and had run for over two hours without ending, so the
-agreement within 1 dB that would show the figures converged is not shown, and
-the case stays on the pending list (sine_convergence). The causes of the gap
+The -12 dBFS run at reltol 2e-4 took about 2 h 40 min of CPU time. It gives
+69.78 dB, 2.9 dB above the same record at 2e-3, so the figures at 2e-3 are not
+converged, and with only two tolerances the 2e-4 figure is not shown converged
+either. Its largest low-passed error is 172 uV at 1623 us. The -6 dBFS run at
+2e-4 was not made. The case stays on the pending list (sine_convergence). The causes of the gap
 at -6 dBFS (the handover's signal-dependent residual, DAC inter-symbol
 interference, the first integrator's input stage under the clock-rate steps)
 have not yet been separated by probes.

@@ -149,7 +149,9 @@ recorded in doc/sweeps.rst. Over 100 mismatch samples at tt the offset is
 4.21 uV worst (mean 1.45 uV, sigma 1.03 uV), and offset_modulator 15.3 uV
 worst. On a coherent sine at reltol 2e-3 the transistor modulator gives
 65.9 dB of SNDR at -6 dBFS against 73.4 dB for the ideal loop with the same
-coefficients, and 66.9 dB at -12 dBFS against 68.8 dB.
+coefficients, and 66.9 dB at -12 dBFS against 68.8 dB. At reltol 2e-4 the
+-12 dBFS record gives 69.8 dB, so the 2e-3 figures carry about 3 dB of solver
+error and the linearity is not yet shown converged.
 
 ## 3. Commands
 
@@ -224,8 +226,8 @@ design items stay open:
   plan.
 - No bench measures the charge that the incoming nulling amplifier's inputs
   take from the summing nodes at each handover.
-- The sine runs at reltol 2e-4 that would show the linearity figures converged
-  have not finished.
+- The sine figures are not shown converged: -12 dBFS moves by 2.9 dB between
+  reltol 2e-3 and 2e-4.
 
 Design failures met while building, with their causes and fixes, are kept in
 doc/failures.rst. The budgets are in doc/error_budget.rst, the design review's
