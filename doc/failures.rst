@@ -81,6 +81,18 @@ Each entry gives what failed, its cause and the fix.
    and one amplifier correcting alone read -22 against -496 uV (gating bench,
    tt, scratch copies). The +0.5625 V row now runs all four alignments.
 
+1.9 Loop linearity on a sine (open)
+   On a -6 dBFS coherent sine at reltol 2e-3 the first transistor modulator
+   gave 64.3 dB of SNDR and a 753 uV peak low-passed error, against 73.4 dB for
+   the ideal loop, and the retiming latch could move DOUT half a clock late
+   after an undecided cycle. With the retiming gate closed at the falling
+   edge, the reset held behind it and the nulling amplifier redesigned, the
+   same record gives 65.9 dB and 377 uV with no conflict, and -12 dBFS gives
+   66.9 dB against 68.8 dB. The -12 dBFS record gives 69.8 dB at reltol 2e-4,
+   so the figures at 2e-3 carry about 3 dB of solver error, and convergence
+   is not yet shown (make sine, doc/sweeps.rst). The remaining causes have not
+   been separated by probes.
+
 2. Offset-stabilized OTA
 ========================
 
