@@ -203,10 +203,10 @@ alone.
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
-`bash .ci/run` on a clean clone with an empty HOME took 20.5 minutes of wall
-time and 125 CPU minutes on 8 cores, while one long sine run held a ninth
-thread. On 2 cores the CPU time alone gives about 63 minutes, over the 30
-minutes that CI aims at.
+`bash .ci/run` on a clean clone with an empty HOME took 17.3 minutes of wall
+time and 118 CPU minutes on 8 cores, and ended with exit code 0, SIGNOFF PASS
+for osota and SIGNOFF OPEN for the whole modulator. On 2 cores the CPU time
+alone gives about 59 minutes, over the 30 minutes that CI aims at.
 
 ## 5. Open items
 
