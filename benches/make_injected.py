@@ -11,6 +11,8 @@ testbench can drive them with its own sources. osota_probed brings the same
 nodes out without the sources, and takes the main OTA's auxiliary inputs
 from ports of their own (MAUXP, MAUXN) in place of HMP and HMN, so that a
 testbench can break the sub-path loop between Chm and the auxiliary pair.
+osota_named is the schematic as it stands, for testbenches that name its
+devices, which an extracted osota renumbers.
 """
 
 import argparse
@@ -159,6 +161,13 @@ def generate(text):
     ]
     lines += opened_body(body)
     lines += [".ends osota_probed", ""]
+    lines += [
+        "* ---- osota with its inner instances, as in the schematic " + "-" * 20,
+        "",
+        ".subckt osota_named " + PORTS,
+    ]
+    lines += body
+    lines += [".ends osota_named", ""]
     return "\n".join(lines)
 
 

@@ -6,7 +6,7 @@ noise: input noise of the first integrator
 .param vdd=1.8
 .param vcm=0.9
 
-.include spice/osota.spice
+.include benches/osota_injected.spice
 
 * ---- Supplies and references -------------------------------------------------
 vdd     vdd        0          {vdd}
@@ -46,7 +46,7 @@ xrran   vcm        rt_n       0          sky130_fd_pr__res_high_po  w=0.35  l=10
 xrrbn   rt_n       sum_p      0          sky130_fd_pr__res_high_po  w=0.35  l=1004
 xrrcn   rt_n       vcm        0          sky130_fd_pr__res_high_po  w=1     l=277
 
-xdut    sum_p sum_n out_p out_n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0 osota
+xdut    sum_p sum_n out_p out_n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0 osota_named
 
 * ---- Auto-zero replica -------------------------------------------------------
 * A third nulling amplifier in its auto-zero loop gives the loop bandwidth and

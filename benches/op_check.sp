@@ -3,7 +3,7 @@ op_check: saturation margins with the bias block in place
 * op_check.sp    saturation margins with the bias block in place
 * ------------------------------------------------------------------------------
 
-.include spice/osota.spice
+.include benches/osota_injected.spice
 
 .param vcm=0.9
 
@@ -24,7 +24,7 @@ xrip    vcm    inp    0  sky130_fd_pr__res_high_po w=1 l=28.6
 xrin    vcm    inn    0  sky130_fd_pr__res_high_po w=1 l=28.6
 xrfp    o1n    inp    0  sky130_fd_pr__res_high_po w=1 l=3075
 xrfn    o1p    inn    0  sky130_fd_pr__res_high_po w=1 l=3075
-xosota  inp inn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota
+xosota  inp inn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota_named
 
 * ---- Second integrator's OTA with a resistive loop, and the comparator ----------
 xr2p    o1p    tp     0  sky130_fd_pr__res_high_po w=1 l=306.6

@@ -183,16 +183,41 @@ Each entry gives what failed, its cause and the fix.
    (ugf 23.6 MHz worst in signoff/osota.toml). The rows of
    signoff/mote_nuller.toml still run on the schematic with the estimates.
 
-2.12 Summing-node coupling in the drawn top level (open)
+2.12 Phase-line coupling in the drawn top level
    A scratch run of the offset bench on the extracted osota at tt, without
-   mismatch, reads 104.9 uV at the OTA input and 370.9 uV at the modulator
-   input, with a mean kick current of 1.6 nA, against 1.2 uV on the schematic.
-   In the extracted netlist INN couples 55 fF to OUTP, 19 fF to HMP and 16 fF
-   to the phase net AZB, and INP couples to none of them, because the two
-   summing-node tracks of the top-level channel have different neighbours.
-   The fix is a symmetric top-level channel with INP and INN between shields,
-   and the case stays on the pending list until the offset rows run on the
-   extracted core.
+   mismatch, read 104.9 uV at the OTA input and 370.9 uV at the modulator
+   input, with a mean kick current of 1.6 nA, against 1.2 uV on the
+   schematic. The top-level channel packed its tracks by their left ends, so
+   INN ran beside OUTP (55 fF), HMP and the phase net AZB while INP did not.
+   Straps and tracks placed INP and INN symmetrically first, and the same
+   scratch run still read 86.7 uV with the kick current reversed
+   (-1.6 nA). The kick came from the nulling inputs instead: BIP saw 5.5 fF
+   more of a B phase line than BIN, so each handover left 10 fC on the
+   summing nodes. Every differential pair of the top level (summing nodes,
+   nulling inputs and outputs, hold nodes) now takes two tracks of its own
+   over one span, between VSS tracks, above the other tracks. The summed
+   phase-line imbalance is 0.03 fF on the inputs and 0.5 fF on the hold
+   nodes, which the project rows input_clock_coupling and
+   hold_clock_coupling of signoff/osota.toml hold, and the scratch run reads
+   0.40 uV at the OTA input and 0.59 uV at the modulator input.
+
+2.13 Output steps fed through the open auto-zero switches
+   With the shields in place the injected cases on the extracted core
+   (offset_injected at tt) read 42 uV at the OTA input for equal signs and
+   25 uV for opposite signs, the pattern of 2.5, against about 3 uV on the
+   schematic. Scratch runs that left out groups of extracted capacitors
+   traced it to the capacitance between each nulling output and its own hold
+   node (7 fF): the output steps by up to 0.5 V at each handover while the
+   auto-zero switch is open, and the charge moves the 8 pF Chn, about 5 uV at
+   the OTA input for each femtofarad. The switch now has its phase and supply
+   straps between A and B (4.3 fF to 2.0 fF), and the nulling amplifier's
+   straps place each output one strap from the opposite auxiliary input and
+   far from its own, so the cross coupling cancels the rest. The four cases
+   then read 10.7 uV worst at tt (scratch runs of offset_injected).
+   Faster precharge followers (tails from 10 uA to 40 uA, for 0.3 pF of drawn
+   output and precharge line) changed nothing while the feedthrough
+   dominated, and with it cancelled they bring the worst case at tt to
+   5.0 uV, so they are kept (0.11 mW more).
 
 3. Nulling amplifier, switches and phase driver
 ===============================================
@@ -359,9 +384,24 @@ Each entry gives what failed, its cause and the fix.
    fixed delay and 1.20 ns of decision at 1 uV at ss_cold, and now takes about
    93 s of CPU at tt.
 
-4.14 Comparator offset after the held reset (open)
+4.14 Comparator offset after the held reset
    With the StrongARM's tail and reset moved behind two more inverters (4.13),
-   comparator_offset reads 1.7 mV worst at tt (sample 8), and 6 of its 24
-   mismatch samples exceed the 1 mV share, against 0.9 mV worst before (whole
-   sign-off run on a clean clone). The row is on the pending list until the
-   comparator is redesigned.
+   comparator_offset read 1.7 mV worst at tt (sample 8), and 6 of its 24
+   mismatch samples exceeded the 1 mV share, against 0.9 mV worst before
+   (whole sign-off run on a clean clone). 4.15 gives the cause.
+
+4.15 Comparator offset set by the latch's own mismatch
+   The inverters of 4.13 did not change the offset. Mismatch draws are handed
+   out in netlist order under a fixed seed, so the four added devices moved
+   every later device's draw, and with them placed at the end of the
+   subcircuit the tt samples read as before the change (0.9 mV worst). The
+   spread itself was too wide for 24 samples under 1 mV (about 0.56 mV sigma),
+   because the latch's offset reaches the input divided only by the
+   preamplifier gain of about 10. Threshold steps of 10 mV on one device at a
+   time (nominal runs of the comparator bench) gave about 0.39 mV sigma from
+   the minimum-length cross-coupled pair and 0.31 mV from the 4 um2 latch
+   input pair. Both pairs now have l = 0.5 um, with 16 um2 a side at the
+   input, and comparator_offset reads 0.7 mV worst at each of the three
+   corners (8 samples each). The decision at 1 uV slows from 1.20 ns to
+   1.76 ns at ss_cold, and the retiming gate now closes 0.52 ns before the
+   reset at ff_hot with 1 ns edges (0.25 ns before).

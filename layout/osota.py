@@ -627,15 +627,45 @@ def track_intervals(name, spans, straps, reach):
     return intervals
 
 
-def block(lib, name, tiers, centred=False):
+def channel_slots(name, spans, straps, reach, shielded):
+    """Tracks of one channel: intervals, slot of each net, slot count and
+    shield tracks.
+
+    Each shielded pair takes two slots of its own over one span, between
+    VSS tracks that reach the VSS strap, above every other track. Whatever
+    crosses one side of a pair then crosses the other at the same place,
+    and no signal runs beside either."""
+    pairs = [pair for pair in shielded if pair[0] in spans or pair[1] in spans]
+    guarded = [net for pair in pairs for net in pair]
+    intervals = track_intervals(name, {net: xs for net, xs in spans.items() if net not in guarded}, straps, reach)
+    slot_of, count = pack(intervals)
+    ends, shields = [], []
+    for pair in pairs:
+        xs = [x for net in pair for x in spans.get(net, []) + ([straps[net]] if net in straps else [])]
+        left, right = min(xs) - reach, max(xs) + reach
+        for side, net in enumerate(pair):
+            intervals.append((left, right, net))
+            slot_of[net] = count + 1 + side
+        ends.append(right)
+        count += 3
+    if pairs:
+        reach_right = [max(ends[max(0, i - 1):i + 1]) for i in range(len(pairs))] + [ends[-1]]
+        shields = [(straps["VSS"] - 185, right, count - 3 * len(pairs) + 3 * i) for i, right in enumerate(reach_right)]
+        count += 1
+    return intervals, slot_of, count, shields
+
+
+def block(lib, name, tiers, centred=False, order=None, shielded=()):
     """Draw one block from its tiers, listed bottom to top.
 
     A tier is ("rail", NET), ("row", [devices]) or ("channel",). Every row
     lies between a rail and a channel and faces the channel. Each net in a
     channel gets one met2 track over its own pins, and every port, and every
     net that meets in more than one channel or rail, gets a met3 strap at
-    the side. Ports are pinned at the top ends of their straps. Rows are
-    left-aligned, or centred on one axis if centred is set."""
+    the side. Ports are pinned at the top ends of their straps, in the
+    order given, else in the subcircuit's. shielded lists differential
+    pairs whose tracks are guarded. Rows are left-aligned, or centred on one
+    axis if centred is set."""
     ports, devices = read_subckt(name)
     cell = lib.layout.create_cell(name)
 
@@ -681,7 +711,9 @@ def block(lib, name, tiers, centred=False):
             places.setdefault(net, []).append(channel)
     for net, indices in rails.items():
         places.setdefault(net, []).extend(indices)
-    left_side = [net for net in ports]
+    left_side = list(order or ports)
+    if sorted(left_side) != sorted(ports):
+        raise ValueError("%s: strap order %s is not the ports %s" % (name, left_side, ports))
     right_side = []
     for net, where in places.items():
         if net in ports or len(where) < 2:
@@ -695,11 +727,11 @@ def block(lib, name, tiers, centred=False):
     straps.update({net: x1 + 2 * COLUMN + STRAP_PITCH // 2 + i * STRAP_PITCH for i, net in enumerate(right_side)})
 
     # Track slots
-    slots = {}
+    slots, shields = {}, {}
     for channel, nets in pins.items():
         spans = {net: [x0 + x for x in xs] for net, xs in nets.items()}
-        intervals = track_intervals(name, spans, straps, 180)
-        slots[channel] = (intervals,) + pack(intervals)
+        intervals, slot_of, count, shields[channel] = channel_slots(name, spans, straps, 180, shielded)
+        slots[channel] = (intervals, slot_of, count)
 
     # Vertical stack
     heights = []
@@ -749,6 +781,14 @@ def block(lib, name, tiers, centred=False):
 
     # Channels
     track_y = {}
+    for index, guards in shields.items():
+        for left, right, slot in guards:
+            y = bottoms[index] + CHANNEL_END + slot * TRACK
+            x = straps["VSS"]
+            track_y.setdefault("VSS", []).append(y)
+            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
+            lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+            lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
     for index, (intervals, slot_of, _) in slots.items():
         for left, right, net in intervals:
             y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
@@ -793,13 +833,16 @@ def block(lib, name, tiers, centred=False):
 # ---- Blocks -------------------------------------------------------------------
 
 def az_switch(lib):
+    # The phase and supply straps stand between A and B. Capacitance across
+    # an open switch carries each output step of a nulling amplifier onto
+    # its hold node.
     return block(lib, "az_switch", [
         ("rail",    "VSS"),
         ("row",     ["xmdna", "xmn", "xmdnb"]),
         ("channel",),
         ("row",     ["xmdpa", "xmp", "xmdpb"]),
         ("rail",    "VDD"),
-    ])
+    ], order=["A", "VSS", "PH", "PHB", "VDD", "B"])
 
 
 def pre_buf(lib):
@@ -836,6 +879,20 @@ def phase_drv(lib):
         ("row",     p_rows[2]),
         ("rail",    "VDD"),
     ])
+
+
+# Each side of a pair has the same kind of neighbour on its outer side, a
+# supply beside the inputs and a quiet bias line beside the auxiliary inputs
+# and the outputs, so that the straps couple no signal into one side alone.
+PAIR_STRAPS = ["OUTP", "VCM", "AUXP", "VSS", "INP", "INN", "VDD", "AUXN", "IBIAS", "OUTN"]
+
+# A nulling amplifier's output steps at each handover, while its auto-zero
+# switches are open. The 2 fF across each open switch carries the step onto
+# the hold node on the same side, and the straps cancel it from the other
+# side: each output lies a strap away from the opposite auxiliary input,
+# which couples about as much, and far from its own.
+NULL_STRAPS = ["AUXP", "VCM", "OUTN", "VSS", "INP", "INN", "VDD", "OUTP", "IBIAS", "AUXN"]
+PAIRS = [("OUTP", "OUTN"), ("AUXP", "AUXN"), ("INP", "INN")]
 
 
 def common_centroid(first, second, units):
@@ -877,7 +934,7 @@ def null_amp(lib):
         ("channel",),
         ("row",     common_centroid("xmip", "xmin", 4) + [top_sources, "xmfsp", "xmfsn"]),
         ("rail",    "VSS"),
-    ])
+    ], order=NULL_STRAPS, shielded=PAIRS)
 
 
 def ota_main(lib):
@@ -904,7 +961,7 @@ def ota_main(lib):
         ("rail",    "VSS"),
         ("row",     ["xcca", "xrza", "xnnb", "~xrzb", "~xccb"]),
         ("channel",),
-    ], centred=True)
+    ], centred=True, order=PAIR_STRAPS, shielded=PAIRS)
 
 
 # ---- Top level ----------------------------------------------------------------
@@ -941,14 +998,16 @@ def via_array(lib, cell, cut, box):
     lib.cuts(cell, cut, box.left + 100, box.bottom + 100, box.right - 100, box.top - 100, size, space)
 
 
-def assemble(lib, name, tiers, probes=()):
+def assemble(lib, name, tiers, probes=(), order=None, shielded=()):
     """Draw a top cell from rows of blocks and passive devices.
 
     Tiers are listed bottom to top as in block(), with ("rail",) for a VSS
     rail. Blocks take part in a row through their port pins, and reach VDD
     and VSS through a pair of met4 bars that runs along each channel over
-    the tracks. A device's VSS terminal drops to the rail. probes are inner
-    nets to label."""
+    the tracks. A device's VSS terminal drops to the rail. Port straps
+    stand in the order given, else in the subcircuit's. shielded lists
+    differential pairs whose tracks are guarded. probes are inner nets to
+    label."""
     ports, devices = read_subckt(name)
     cell = lib.layout.create_cell(name)
 
@@ -1048,7 +1107,10 @@ def assemble(lib, name, tiers, probes=()):
     for channel, found in pins.items():
         for pin in found:
             places.setdefault(pin["net"], set()).add(channel)
-    left_side = [net for net in SUPPLIES if net in ports] + [net for net in ports if net not in SUPPLIES]
+    left_side = list(order) if order else [net for net in SUPPLIES if net in ports] + \
+        [net for net in ports if net not in SUPPLIES]
+    if sorted(left_side) != sorted(ports):
+        raise ValueError("%s: strap order %s is not the ports %s" % (name, left_side, ports))
     right_side = []
     for net, where in places.items():
         if net not in ports and net not in SUPPLIES and len(where) > 1:
@@ -1072,14 +1134,14 @@ def assemble(lib, name, tiers, probes=()):
     total = round_up(cursor, 2 * COLUMN)
 
     # Track slots
-    slots = {}
+    slots, shields = {}, {}
     for channel, found in pins.items():
         spans = {}
         for pin in found:
             if pin["net"] not in SUPPLIES:
                 spans.setdefault(pin["net"], []).append(x0 + pin["x"])
-        intervals = track_intervals(name, spans, straps, 185)
-        slots[channel] = (intervals,) + pack(intervals)
+        intervals, slot_of, count, shields[channel] = channel_slots(name, spans, straps, 185, shielded)
+        slots[channel] = (intervals, slot_of, count)
 
     # Vertical stack
     heights = []
@@ -1130,7 +1192,14 @@ def assemble(lib, name, tiers, probes=()):
 
     # Channels
     track_y = {}
-    stubs = []
+    stubs, landed = [], {}
+    for index, guards in shields.items():
+        for left, right, slot in guards:
+            y = bottoms[index] + CHANNEL_END + slot * TRACK
+            x = straps["VSS"]
+            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
+            lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+            lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
     for index, (intervals, slot_of, _) in slots.items():
         for left, right, net in intervals:
             y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
@@ -1156,11 +1225,15 @@ def assemble(lib, name, tiers, probes=()):
             elif net not in slot_of:
                 continue
             elif p.block:
+                # Two stubs of a net that land closer than a via pitch share
+                # the first one's via through their overlapping met3.
                 y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
                 low, high = (edge, y + 200) if pin["from_below"] else (y - 200, edge)
                 lib.box(cell, "met3", x - STUB // 2, low, x + STUB // 2, high)
-                lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
-                lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+                if not any(abs(x - other) < 2 * VIA2 for other in landed.setdefault(y, [])):
+                    lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
+                    lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+                    landed[y].append(x)
                 stubs.append(("met3", x, low, high, pin["from_below"], net))
             else:
                 y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
@@ -1209,7 +1282,10 @@ def osota(lib):
         ("channel",),
         ("row",     ["xchap", "xchan"] + a_switches + ["xpre", "xphase"] + b_switches + ["~xchbn", "~xchbp"]),
         ("rail",),
-    ], probes=["AHP", "AHN", "BHP", "BHN", "HMP", "HMN", "AOP", "AON", "BOP", "BON", "AIP", "AIN", "BIP", "BIN",
+    ], order=["PH1", "PH2", "IB_NULLA", "IB_NULLB", "OUTP", "VSS", "INP", "INN", "VDD", "OUTN", "VCM", "IB_MAIN"],
+       shielded=[("BHP", "BHN"), ("BIP", "BIN"), ("BOP", "BON"), ("AHP", "AHN"), ("AIP", "AIN"), ("AOP", "AON"),
+                 ("HMP", "HMN"), ("INP", "INN")],
+       probes=["AHP", "AHN", "BHP", "BHN", "HMP", "HMN", "AOP", "AON", "BOP", "BON", "AIP", "AIN", "BIP", "BIN",
                "PRP", "PRN", "AZA", "CRA", "AZB", "CRB", "PCA", "PCB"])
 
 

@@ -60,15 +60,23 @@ xmcb4p clkl  clkm  VDD VDD sky130_fd_pr__pfet_01v8 w=6   l=0.15 nf=2 ad=0.87 as=
 * tail sized for a fast start of the integration phase
 xmtail tail  clkl  VSS VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 
-* input pair, two units a side of 4 um2 in all, small against the preamplifier load
-xmip1  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
-xmip2  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
-xmin1  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
-xmin2  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+* input pair, four units a side of 16 um2 in all
+* The latch offset reaches the input divided only by the preamplifier gain of
+* about 10. This pair is sized for 1.3 mV sigma and the cross-coupled pair,
+* which counts about a quarter as much, for 2.7 mV, so the latch adds some
+* 0.17 mV sigma to the 0.25 mV of the preamplifier.
+xmip1  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmip2  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmip3  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmip4  xp    pop   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmin1  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmin2  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmin3  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
+xmin4  xn    pon   tail VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 4 um2 unit, own mismatch draw
 
-* cross-coupled pair, short channel for regeneration
-xmln1  outn  outp  xp   VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
-xmln2  outp  outn  xn   VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+* cross-coupled pair
+xmln1  outn  outp  xp   VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ l=0.5 for matching, 9.8 mV sigma at l=0.15
+xmln2  outp  outn  xn   VSS sky130_fd_pr__nfet_01v8 w=8   l=0.5  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ as xmln1
 xmlp1  outn  outp  VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 xmlp2  outp  outn  VDD  VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 

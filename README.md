@@ -70,10 +70,17 @@ figure is the worst over the row's runs. No figure comes from the model, which
 is not built yet.
 
 Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
-LVS and the main-path UGF on its extracted netlist. signoff/mote_nuller.toml
-holds the whole modulator, and there osota is still simulated from its
-schematic with estimated wire loads, because the extracted core misses the
-offset rows (section 5).
+LVS, the main-path UGF on its extracted netlist, and the wiring balance of
+its differential pairs. signoff/mote_nuller.toml holds the whole modulator,
+and there osota is simulated as extracted by Magic from its layout (wiring
+capacitance, no estimated loads). Three benches build on osota's blocks
+rather than on osota: null_ac simulates a nulling amplifier's schematic,
+and noise and op_check name devices, which the extracted netlist renumbers,
+so they take osota_named, the schematic with its blocks and their estimated
+wire loads. The benches that need offsets in series with the input pairs
+(offset_injected, subpath_pulse, subpath_ac and drift) run through
+benches/run_injected.py, which makes those copies from the extracted osota at
+device level.
 
 The drawn core's rows are listed in the following table.
 
@@ -213,15 +220,9 @@ alone gives about 59 minutes, over the 30 minutes that CI aims at.
 Every item that is not met or not built stands in signoff/pending with its
 reason and best figure, and CI prints that list. These are the model with its
 SNDR and agreement rows, the decimator and its flow, the planted fault that
-moves a model figure, the logic fault and the datasheet. Besides those, five
+moves a model figure, the logic fault and the datasheet. Besides those, three
 design items stay open:
 
-- The modulator's rows run on osota's schematic, because the extracted core
-  reads 104.9 uV of offset at the OTA input at tt. The top-level channel
-  couples INN, but not INP, to OUTP, HMP and a phase net (doc/failures.rst,
-  2.12).
-- comparator_offset reads 1.7 mV worst over 24 samples against its 1 mV
-  share, since the StrongARM's reset was held behind the retiming gate.
 - The sub-path corrects about +/-12 mV at ss_cold against the +/-20 mV of the
   plan.
 - No bench measures the charge that the incoming nulling amplifier's inputs
