@@ -3,7 +3,9 @@ gating: first integrator under a fixed DAC pattern
 * gating.sp    gating residual of the ping-pong nulling pair
 * ------------------------------------------------------------------------------
 
-.include spice/osota.spice
+* osota's schematic (osota_named), because the extracted core makes a run
+* about five times longer
+.include benches/osota_injected.spice
 
 .param vdd=1.8 vcm=0.9 vin=0.45 ph_shift=0
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tdac=17n
@@ -150,7 +152,7 @@ xrinp   inp  sp  0  sky130_fd_pr__res_high_po  w=1     l=306.6
 xrinn   inn  sn  0  sky130_fd_pr__res_high_po  w=1     l=306.6
 xci1p   sp   o1n    sky130_fd_pr__cap_mim_m3_1 w=80.55 l=80.55
 xci1n   sn   o1p    sky130_fd_pr__cap_mim_m3_1 w=80.55 l=80.55
-xosota  sp sn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota
+xosota  sp sn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota_named
 xdac    dq_b dqb_b vrefp vrefn sn sp vdd 0  dac
 
 cw_sp   sp   0  60f

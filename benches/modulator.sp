@@ -3,8 +3,10 @@ modulator: whole mote_nuller from 0 V under a supply ramp
 * modulator.sp    whole modulator on transistors
 * ------------------------------------------------------------------------------
 
-.include spice/osota.spice
-.include spice/mote_nuller.spice
+* The modulator runs on osota's schematic (osota_named), because the extracted
+* core makes a run about five times longer. The offset benches run on the
+* extracted core.
+.include benches/osota_injected.spice
 
 .param vin=0 ph_shift=0
 .param tclk=390.625n tramp=2u
@@ -53,7 +55,7 @@ vprobe_vin  probe_vin  0  {vin}
 rprobe_vin  probe_vin  0  1meg
 
 * ---- Modulator and its loads -------------------------------------------------------------
-xdut    vdd 0 inp inn vcm vrefp vrefn iref clk ph1 ph2 dout doutb  mote_nuller
+xdut    vdd 0 inp inn vcm vrefp vrefn iref clk ph1 ph2 dout doutb  mote_nuller_named
 cdout   dout  0  20f
 cdoutb  doutb 0  20f
 

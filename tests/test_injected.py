@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "make_injected.py"
 OUTPUT = ROOT / "benches" / "osota_injected.spice"
 SOURCE = ROOT / "spice" / "osota.spice"
+MODULATOR = ROOT / "spice" / "mote_nuller.spice"
 
 spec = importlib.util.spec_from_file_location("make_injected", SCRIPT)
 make_injected = importlib.util.module_from_spec(spec)
@@ -27,7 +28,24 @@ def run(*args):
 # ---- Committed output --------------------------------------------------------
 
 def test_committed_output_is_current():
-    assert OUTPUT.read_text() == make_injected.generate(SOURCE.read_text())
+    assert OUTPUT.read_text() == make_injected.generate(SOURCE.read_text(), MODULATOR.read_text())
+
+
+def test_named_modulator_uses_the_named_osota():
+    text = make_injected.generate(SOURCE.read_text(), MODULATOR.read_text())
+    modulator = text.split(".subckt mote_nuller_named ")[1].split(".ends mote_nuller_named")[0]
+    instances = [line.split()[-1] for line in modulator.splitlines() if line.startswith("xosota")]
+    assert instances == ["osota_named"]
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("osota\n", "\n", 1),
+    lambda text: text.replace(".subckt mote_nuller", ".subckt mote_nullex"),
+    lambda text: text.replace(".ends", ""),
+])
+def test_garbled_modulator_fails(change):
+    with pytest.raises(make_injected.NetlistError):
+        make_injected.generate(SOURCE.read_text(), change(MODULATOR.read_text()))
 
 
 def test_offsets_in_series_with_every_input_pair():

@@ -73,23 +73,32 @@ Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
 LVS, the main-path UGF on its extracted netlist, and the wiring balance of
 its differential pairs. signoff/mote_nuller.toml holds the whole modulator,
 and there osota is simulated as extracted by Magic from its layout (wiring
-capacitance, no estimated loads). Three benches build on osota's blocks
-rather than on osota: null_ac simulates a nulling amplifier's schematic,
-and noise and op_check name devices, which the extracted netlist renumbers,
-so they take osota_named, the schematic with its blocks and their estimated
-wire loads. The benches that need offsets in series with the input pairs
+capacitance, no estimated loads). Five benches build on osota's blocks
+rather than on osota. null_ac simulates a nulling amplifier's schematic.
+noise and op_check name devices, which the extracted netlist renumbers, so
+they take osota_named, the schematic with its blocks and their estimated
+wire loads. The long transients gating and modulator take osota_named too,
+because on the extracted core a modulator run took over 25 CPU minutes
+against about 5, which would take CI far past its 30 minutes (an open item). The benches that need offsets in series with the input pairs
 (offset_injected, subpath_pulse, subpath_ac and drift) run through
 benches/run_injected.py, which makes those copies from the extracted osota at
 device level.
 
-The drawn core's rows are listed in the following table.
+The drawn core's rows are listed in the following table. The three coupling
+rows are the project's own. Each sums, over the phase nets or the
+differential nets, how much more wiring capacitance one side of a pair sees
+than the other (benches/coupling.py, on the extracted netlist).
 
-| row or check | limit                         | figure                          | source            | status |
-|--------------|-------------------------------|---------------------------------|-------------------|--------|
-| drc          | no marker (KLayout and Magic) | none                            | layout            | met    |
-| lvs          | match                         | 570 devices and 12 ports match  | layout            | met    |
-| ugf          | >= 15 MHz                     | 23.59 MHz (ss_cold, 85 C)            | extracted         | met    |
-| area         |                               | 164,045 um2 (782.9 x 209.5 um)  | layout            |        |
+| row or check            | limit                         | figure                          | source    | status |
+|-------------------------|-------------------------------|---------------------------------|-----------|--------|
+| drc                     | no marker (KLayout and Magic) | none                            | layout    | met    |
+| lvs                     | match                         | 570 devices and 12 ports match  | layout    | met    |
+| ugf                     | >= 15 MHz                     | 23.54 MHz (ss_cold, 85 C)       | extracted | met    |
+| input_clock_coupling    | <= 0.5 fF                     | 0.033 fF                        | extracted | met    |
+| hold_clock_coupling     | <= 2 fF                       | 0.515 fF                        | extracted | met    |
+| summing_signal_coupling | <= 5 fF                       | 0.508 fF                        | extracted | met    |
+| fault mim_tab_detached  | caught                        | caught by lvs                   | layout    | met    |
+| area                    |                               | 176,934 um2 (788.4 x 224.4 um)  | layout    |        |
 
 The specification's rows of the modulator are listed in the following table.
 
