@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
-.PHONY: setup modulator coefficients layout pytest signoff test injected sine mismatch crossings clean
+.PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
+        sine mismatch crossings clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -54,6 +55,17 @@ layout:
 	$(PYTHON_EXE) layout/osota.py --out build/layout
 	@mkdir -p build/layout/lvs
 	@for cell in $(DRAWN); do sed '/^cw/d; /^cbp/d' spice/$$cell.spice > build/layout/lvs/$$cell.spice; done
+
+# ---- Decimator ----------------------------------------------------------------
+# Both commands also run inside the sign-off of signoff/mote_nuller.toml.
+decimator:
+	$(PYTHON) tb/run_decimator_sim.py
+
+decimator_flow:
+	$(PYTHON) flow/run_flow.py
+
+decimator_cases:
+	$(PYTHON) tests/cases/make_decimator_cases.py
 
 # ---- Generated netlists -------------------------------------------------------
 injected:

@@ -20,6 +20,11 @@ handover shares no charge with them. A resonator T-network from the second
 integrator back to the first summing node places the noise-transfer zeros in
 the band.
 
+The bitstream DOUT feeds a sinc3 decimator that divides by 64
+(rtl/sinc3_decimator.sv), with 19-bit registers, three integrators at the
+modulator clock and three combs at the output rate, a synchronous active-low
+reset and an output-valid strobe. model/decimator.py is its bit-exact model.
+
 The offset-stabilized OTA (osota) is drawn by one klayout.db script,
 layout/osota.py, in rows of devices facing routing channels. The input pairs
 of the main OTA and of both nulling amplifiers, and the auxiliary pairs, are
@@ -62,12 +67,12 @@ table.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run that `bash .ci/run` makes
-on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold
-(ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C),
-with 8 fixed-seed mismatch samples a corner where a row asks for them. Each
-figure is the worst over the row's runs. No figure comes from the model, which
-is not built yet.
+The figures below come from the whole sign-off run that `bash .ci/run` made
+on a clean clone of the commit that moved osota's rows onto its extracted
+netlist, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
+and C) and ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch
+samples a corner where a row asks for them. Each figure is the worst over the
+row's runs. No figure comes from the model, which is not built yet.
 
 Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
 LVS, the main-path UGF on its extracted netlist, and the wiring balance of
@@ -101,53 +106,59 @@ than the other (benches/coupling.py, on the extracted netlist).
 | area                    |                               | 176,934 um2 (788.4 x 224.4 um)  | layout    |        |
 
 The specification's rows of the modulator are listed in the following table.
+The source column says whether osota was simulated as extracted or from its
+schematic.
 
-| row                       | limit        | worst figure    | at                                   | bench           | status  |
-|---------------------------|--------------|-----------------|--------------------------------------|-----------------|---------|
-| offset                    | <= 50 uV     | 2.802 uV        | ss_cold, sample 5                    | offset          | met     |
-| offset_injected           | <= 50 uV     | 6.37 uV         | ff_hot, -10 mV and -10 mV            | offset_injected | met     |
-| ugf                       | >= 15 MHz    | 24.61 MHz       | ss_cold, 85 C                        | ota_ac          | met     |
-| noise (estimate)          | <= 25 uVrms  | 20.5 uVrms      | ff_hot                               | noise           | met     |
-| main_pm                   | >= 60 deg    | 63.77 deg       | ff_hot, 85 C                         | ota_ac          | met     |
-| main_cm_pm                | >= 45 deg    | 60.09 deg       | ff_hot, -20 C                        | ota_ac          | met     |
-| null_pm                   | >= 45 deg    | 89.37 deg       | ff_hot, 85 C                         | null_ac         | met     |
-| null_cm_pm                | >= 45 deg    | 69.09 deg       | ff_hot, -20 C                        | null_ac         | met     |
-| int2_pm                   | >= 60 deg    | 61.71 deg       | ff_hot, -20 C                        | int2_ac         | met     |
-| int2_cm_pm                | >= 45 deg    | 58.8 deg        | ff_hot, 85 C                         | int2_ac         | met     |
-| subpath_stability         | <= 50 uV     | 3.744 uV        | ss_cold                              | subpath_pulse   | met     |
-| ones_density              | 0.73 to 0.77 | 0.7481          | ss_cold, +0.45 V                     | modulator       | met     |
-| function_typical          | <= 0.02      | 0.001929        | tt, -0.45 V                          | modulator       | met     |
-| startup                   | <= 20 us     | 0.7959 us       | ss_cold, +0.45 V                     | modulator       | met     |
-| power                     | <= 2.7 mW    | 2.168 mW        | tt, +0.45 V                          | modulator       | met     |
-| drift (stretch)           | <= 0.1 uV/C  | 0.0125 uV/C     | ff_hot                               | drift           | met     |
-| sndr, sndr_stretch        | >= 74, 76 dB | none            |                                      | model           | pending |
-| agreement                 | <= 0.01      | none            |                                      | agreement       | pending |
-| decimator_*               | 0 errors     | none            |                                      | decimator       | pending |
+| row                       | limit        | worst figure    | at                                   | bench           | source    | status  |
+|---------------------------|--------------|-----------------|--------------------------------------|-----------------|-----------|---------|
+| offset                    | <= 50 uV     | 9.338 uV        | ff_hot, sample 3                     | offset          | extracted | met     |
+| offset_injected           | <= 50 uV     | 7.175 uV        | ss_cold, -10 mV and +10 mV           | offset_injected | extracted | met     |
+| ugf                       | >= 15 MHz    | 23.54 MHz       | ss_cold, 85 C                        | ota_ac          | extracted | met     |
+| noise (estimate)          | <= 25 uVrms  | 20.5 uVrms      | ff_hot                               | noise           | schematic | met     |
+| main_pm                   | >= 60 deg    | 62.17 deg       | ff_hot, 85 C                         | ota_ac          | extracted | met     |
+| main_cm_pm                | >= 45 deg    | 54.69 deg       | ff_hot, -20 C                        | ota_ac          | extracted | met     |
+| null_pm                   | >= 45 deg    | 89.37 deg       | ff_hot, 85 C                         | null_ac         | schematic | met     |
+| null_cm_pm                | >= 45 deg    | 69.09 deg       | ff_hot, -20 C                        | null_ac         | schematic | met     |
+| int2_pm                   | >= 60 deg    | 62.08 deg       | ff_hot, -20 C                        | int2_ac         | schematic | met     |
+| int2_cm_pm                | >= 45 deg    | 58.81 deg       | ff_hot, 85 C                         | int2_ac         | schematic | met     |
+| subpath_stability         | <= 50 uV     | 4.721 uV        | ss_cold                              | subpath_pulse   | extracted | met     |
+| ones_density              | 0.73 to 0.77 | 0.75007         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| function_typical          | <= 0.02      | 3.4e-5          | tt, +0.45 V                          | modulator       | schematic | met     |
+| startup                   | <= 20 us     | 0.7772 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| power                     | <= 2.7 mW    | 2.271 mW        | tt, +0.45 V                          | modulator       | schematic | met     |
+| drift (stretch)           | <= 0.1 uV/C  | 0.0102 uV/C     | ff_hot                               | drift           | extracted | met     |
+| sndr, sndr_stretch        | >= 74, 76 dB | none            |                                      | model           |           | pending |
+| agreement                 | <= 0.01      | none            |                                      | agreement       |           | pending |
+| decimator_*               | 0 errors     | none            |                                      | decimator       |           | pending |
 
 The project's own rows, which cover the design review's findings, are listed in
 the following table.
 
-| row                       | limit        | worst figure    | at                                   | bench           | status  |
-|---------------------------|--------------|-----------------|--------------------------------------|-----------------|---------|
-| offset_modulator          | <= 32 uV     | 12.06 uV        | tt, sample 5                         | offset          | met     |
-| offset_injected_modulator | <= 50 uV     | 12.8 uV         | ff_hot, -10 mV and -10 mV            | offset_injected | met     |
-| offset_injected_budget    | <= 50 uV     | 5.223 uV        | ff_hot, +4 mV and +4 mV              | offset_injected | met     |
-| gating_0p45               | <= 25 uV     | 4.204 uV        | tt, first alignment                  | gating          | met     |
-| gating_0p5625             | <= 25 uV     | 2.308 uV        | tt, first alignment                  | gating          | met     |
-| comparator_offset         | <= 1.0 mV    | 1.7 mV          | tt, sample 8                         | comparator      | pending |
-| comparator_delay          | <= 31.25 ns  | 22.48 ns        | ss_cold                              | comparator      | met     |
-| comparator_resolve        | <= 10 ns     | 1.2 ns          | ss_cold                              | comparator      | met     |
-| dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          | met     |
-| int2_gbw                  | >= 30 MHz    | 32.75 MHz       | ss_cold, 85 C                        | int2_ac         | met     |
-| int2_swing                | <= 600 mV    | 479.8 mV        | ss_cold, +0.45 V                     | modulator       | met     |
-| null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | met     |
-| null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | met     |
-| noise_unlisted            | <= 1 uVrms   | 0.08775 uVrms   | ss_cold                              | noise           | met     |
-| op_margin                 | >= 50 mV     | 65.47 mV        | ss_cold                              | op_check        | met     |
-| subpath_pm                | >= 60 deg    | 76.86 deg       | ff_hot, 85 C                         | subpath_ac      | met     |
-| subpath_peak              | <= 1000 uV   | 707.5 uV        | ff_hot                               | subpath_pulse   | met     |
-| subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | met     |
-| retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | met     |
+| row                       | limit        | worst figure    | at                                   | bench           | source    | status  |
+|---------------------------|--------------|-----------------|--------------------------------------|-----------------|-----------|---------|
+| offset_modulator          | <= 32 uV     | 27.49 uV        | ff_hot, sample 3                     | offset          | extracted | met     |
+| offset_injected_modulator | <= 50 uV     | 16.51 uV        | ff_hot, -10 mV and -10 mV            | offset_injected | extracted | met     |
+| offset_injected_budget    | <= 50 uV     | 10.37 uV        | ff_hot, -4 mV and -4 mV              | offset_injected | extracted | met     |
+| gating_0p45               | <= 25 uV     | 4.195 uV        | tt, first alignment                  | gating          | schematic | met     |
+| gating_0p5625             | <= 25 uV     | 2.305 uV        | tt, first alignment                  | gating          | schematic | met     |
+| comparator_offset         | <= 1.0 mV    | 0.7 mV          | tt, sample 8                         | comparator      |           | met     |
+| comparator_delay          | <= 31.25 ns  | 22.48 ns        | ss_cold                              | comparator      |           | met     |
+| comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                              | comparator      |           | met     |
+| dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          |           | met     |
+| int2_gbw                  | >= 30 MHz    | 32.75 MHz       | ss_cold, 85 C                        | int2_ac         |           | met     |
+| int2_swing                | <= 600 mV    | 380.7 mV        | ff_hot, +0.45 V                      | modulator       | schematic | met     |
+| null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | schematic | met     |
+| null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | schematic | met     |
+| noise_unlisted            | <= 1 uVrms   | 0.0859 uVrms    | tt                                   | noise           | schematic | met     |
+| op_margin                 | >= 50 mV     | 65.47 mV        | ss_cold                              | op_check        | schematic | met     |
+| subpath_pm                | >= 60 deg    | 77.12 deg       | ff_hot, 85 C                         | subpath_ac      | extracted | met     |
+| subpath_peak              | <= 1000 uV   | 670.8 uV        | ff_hot                               | subpath_pulse   | extracted | met     |
+| subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | extracted | met     |
+| retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | schematic | met     |
+
+The planted circuit fault precharge_swapped (the precharge followers' inputs
+swapped, drawn into the layout as well) is caught by offset_injected_modulator
+on the extracted core, at 471.4 uV.
 
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis. The drift row runs without
@@ -172,7 +183,8 @@ error and the linearity is not yet shown converged.
 ## 3. Commands
 
 Every command does the set-up that a fresh machine needs (`bash .ci/setup`
-installs patch, NumPy, pytest, Matplotlib and the klayout module). Where make
+installs patch, Icarus Verilog, NumPy, pytest, Matplotlib and the klayout
+module). Where make
 itself is missing, run `bash .ci/setup` first.
 
 ```
@@ -182,13 +194,16 @@ make modulator     # the whole modulator at tt, +0.45 V DC: ones-density and pow
 make mismatch      # offset at tt over 100 mismatch samples, with its histogram
 make crossings     # each block's shortest bench at the crossings of the ranges
 make sine          # the transistor modulator on a coherent sine, -6 and -12 dBFS
+make decimator     # the sinc3 decimator's self-checking testbench in Icarus
+make decimator_flow  # the decimator through the stock OpenROAD flow on sky130hd
 ```
 
 The layout picture doc/plots/osota_layout.png is drawn by
 `$PYTHON_EXE layout/osota.py --cell osota --png doc/plots/osota_layout.png`.
 
 The project needs `signoff`, its sign-off command, on PATH, with ngspice,
-Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. Only a last line of
+Magic, Netgen, KLayout, OpenROAD, Yosys, the sky130A kit under PDK_ROOT and
+OpenROAD-flow-scripts under FLOW_HOME. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list (signoff/pending), which CI prints.
 
