@@ -13,7 +13,8 @@ from ports of their own (MAUXP, MAUXN) in place of HMP and HMN, so that a
 testbench can break the sub-path loop between Chm and the auxiliary pair.
 osota_named is the schematic as it stands, for testbenches that name its
 devices, which an extracted osota renumbers, and mote_nuller_named is the
-modulator built on it, for the long transient testbenches.
+modulator built on it, for the long transient testbenches, with ammeters
+(vkickp, vkickn) in front of osota's inputs.
 """
 
 import argparse
@@ -147,6 +148,14 @@ def modulator_body(text):
             break
         if instance_model(line) == "osota":
             found += 1
+            words = line.split()
+            if words[1:3] != ["sp", "sn"]:
+                raise NetlistError("osota's inputs in mote_nuller are not sp sn: " + " ".join(words[1:3]))
+            # Ammeters in front of osota's inputs carry only what osota draws
+            # from the summing nodes, its switches' and inputs' kicks.
+            out.append("vkickp  sp   sp_kick  0")
+            out.append("vkickn  sn   sn_kick  0")
+            line = re.sub(r"^(\S+\s+)sp(\s+)sn(\s)", r"\1sp_kick\2sn_kick\3", line)
             line = re.sub(r"\bosota\s*$", "osota_named", line)
         elif words and words[0] == ".subckt":
             line = line.replace(".subckt mote_nuller ", ".subckt mote_nuller_named ", 1)

@@ -66,6 +66,7 @@ cdoutb  doutb 0  20f
 
 .control
 save v(probe_vin) v(dout) v(doutb) v(vdd) i(vsup) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.sp) v(xdut.sn) v(vcm)
+save v.xdut.vkickp#branch v.xdut.vkickn#branch
 tran 1n 225u 0 20n uic
 
 * ---- Density ---------------------------------------------------------------------------------
@@ -102,6 +103,14 @@ let vx = v(xdut.sp) - v(xdut.sn)
 meas tran vx_avg avg vx from=125u to=225u
 let vx_mean_uv = abs(vx_avg) * 1e6
 
+* ---- Kick current ----------------------------------------------------------------------------
+* The mean differential current that osota draws from the summing nodes (its
+* switches' charge and the nulling inputs' C Vx at each handover) acts as an
+* input of -Rin times it.
+let ikick = i(v.xdut.vkickp) - i(v.xdut.vkickn)
+meas tran ikick_avg avg ikick from=125u to=225u
+let kick_uv = abs(ikick_avg) * 100e3 * 1e6
+
 echo "ones_density = $&ones_density"
 echo "density_error = $&density_error"
 echo "conflict_ns = $&conflict_ns"
@@ -109,5 +118,6 @@ echo "startup_us = $&startup_us"
 echo "power_mw = $&power_mw"
 echo "v2_peak_mv = $&v2_peak_mv"
 echo "vx_mean_uv = $&vx_mean_uv"
+echo "kick_uv = $&kick_uv"
 .endc
 .end

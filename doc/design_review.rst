@@ -280,8 +280,9 @@ The fourth round is listed in the following table.
      - high
      - The input pair went back to its first width, 208 fF in the same fit,
        because the wide pair cut the noise estimate by only 0.8 uVrms. The
-       term is not yet measured by any bench.
-     - pending key handover_kick
+       modulator bench now measures the mean current that osota draws from
+       the summing nodes, through ammeters in front of its inputs.
+     - project row handover_kick, pending
    * - F2
      - Retiming gate against the StrongARM reset. The three-input NAND closed
        only 0.20 ns before the reset reached the first SR latch at ff_hot with
@@ -394,7 +395,8 @@ unless a make target is named.
      - retiming_conflict reads 0 ns at every corner.
    * - F1
      - open, listed
-     - pending key handover_kick.
+     - handover_kick reads 10.3 uV at tt and -0.45 V against the budget's
+       4 uV (pending).
    * - F3
      - open, listed
      - pending key correction_range.

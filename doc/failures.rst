@@ -93,6 +93,32 @@ Each entry gives what failed, its cause and the fix.
    is not yet shown (make sine, doc/sweeps.rst). The remaining causes have not
    been separated by probes.
 
+1.10 Model SNDR below 74 dB (open)
+   The model bench gives 71.57 dB at tt, 71.63 dB at ss_cold and 68.83 dB at
+   ff_hot at -6 dBFS, against 72.40 dB for the ideal loop with the design's
+   coefficients (model bench runs under signoff sim, osota extracted). The
+   losses that each term costs alone at tt are 0.58 dB for the second
+   integrator's OTA, 0.48 dB for the main OTA, 0.20 dB for thermal noise and
+   under 0.1 dB for the others. At ff_hot the passives' RC of about 0.79
+   costs 2.8 dB, because c = Rz/R2 does not track the integrators' RC. Three
+   loops were tried in the model only, with the same blocks:
+
+   ====  ==============================================  =======  ========  ========
+   try   change                                          tt       ss_cold   ff_hot
+   ====  ==============================================  =======  ========  ========
+   0     none                                            71.60    71.70     68.88
+   1     c times 1.25 (Rz from 54 to 68 kohm)            72.70    71.59     70.74
+   2     c times 1.2 and a 4 ns retiming delay           73.08    71.41     71.12
+   3     direct path kd = 0.025 to the comparator,       73.55    72.52     71.54
+         c times 0.9
+   ====  ==============================================  =======  ========  ========
+
+   The ideal loop with the direct path reaches about 74.1 dB, and 73.84 dB
+   with the blocks and no noise, so 74 dB is out of reach at every corner in
+   this architecture with these coefficients. None of the three is carried
+   into the transistors yet. The direct path needs a summing node ahead of
+   the comparator, which is an architecture change.
+
 2. Offset-stabilized OTA
 ========================
 

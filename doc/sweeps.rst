@@ -7,8 +7,13 @@ mote-nuller long runs
 =========================
 
 The runs below take too long for CI and are make targets (Makefile, section
-"Long runs outside CI"). Each writes under build/sweeps/. All are on the
-schematic with estimated wire loads.
+"Long runs outside CI"). Each writes under build/sweeps/. All were run on the
+schematic with estimated wire loads, before osota's rows moved onto its
+extracted netlist. `make mismatch` now simulates the extracted core through
+signoff/mote_nuller.toml and has not been repeated there. Over the 8 samples
+of the sign-off run, offset_modulator on the extracted core has a sigma of
+7.0 uV at tt and 8.4 uV at ff_hot (worst 27.5 uV), against 3.8 uV over these
+100 schematic samples, so a 100-sample run may find samples over 32 uV.
 
 1. Offset over 100 mismatch samples
 ===================================

@@ -210,27 +210,30 @@ the pending list (signoff/pending), which CI prints.
 ## 4. Run times
 
 One run of each bench at tt, single-threaded, took about the CPU time below.
-The figures come from single runs at tt during development, timed with
-`/usr/bin/time` around `signoff sim`, on the circuit before its resistors were
-redrawn at 0.69 um, and are rounded. subpath_ac and op_check were not timed
-alone.
+The schematic figures come from single runs at tt on an idle machine, before
+the resistors were redrawn at 0.69 um. The extracted figures come from single
+runs at tt of the present circuit, timed with `/usr/bin/time` around
+`signoff sim` while other simulations shared the machine, so they run high.
+All are rounded.
 
-| bench           | CPU time at tt | runs in a whole sign-off |
-|-----------------|----------------|--------------------------|
-| ota_ac          | about 1 s      | 6, and 6 on the extracted osota |
-| null_ac         | about 1 s      | 6                        |
-| int2_ac         | about 1 s      | 6                        |
-| dac_dc          | about 1 s      | 24                       |
-| subpath_ac      | not timed      | 6                        |
-| op_check        | not timed      | 3                        |
-| noise           | 15 to 40 s     | 3                        |
-| offset          | about 30 s     | 24                       |
-| offset_injected | about 30 s     | 24                       |
-| drift           | about 50 s     | 3                        |
-| comparator      | about 93 s     | 27                       |
-| gating          | about 95 s     | 8                        |
-| subpath_pulse   | about 140 s    | 3                        |
-| modulator       | about 7.3 min  | 5                        |
+| bench            | osota as  | CPU time at tt | runs in a whole sign-off |
+|------------------|-----------|----------------|--------------------------|
+| ota_ac           | extracted | seconds        | 6, and 6 in signoff/osota.toml |
+| null_ac          | schematic | about 1 s      | 6                        |
+| int2_ac          | none      | about 1 s      | 6                        |
+| dac_dc           | none      | about 1 s      | 24                       |
+| subpath_ac       | extracted | about 80 s     | 6                        |
+| op_check         | schematic | not timed      | 3                        |
+| noise            | schematic | 15 to 40 s     | 3                        |
+| offset           | extracted | about 2.5 min  | 24                       |
+| offset_injected  | extracted | about 2.5 min  | 24, and 12 for the fault |
+| drift            | extracted | about 4.5 min  | 3                        |
+| comparator       | none      | about 93 s     | 27                       |
+| gating           | schematic | about 95 s     | 8                        |
+| subpath_pulse    | extracted | about 8.7 min  | 3                        |
+| modulator        | schematic | about 7.7 min  | 5                        |
+| decimator_sim    | none      | about 1 s      | 1                        |
+| decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
