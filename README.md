@@ -25,6 +25,15 @@ The bitstream DOUT feeds a sinc3 decimator that divides by 64
 modulator clock and three combs at the output rate, a synchronous active-low
 reset and an output-valid strobe. model/decimator.py is its bit-exact model.
 
+model/continuous.py simulates the loop from its state equations: both
+integrators with the finite gain-bandwidth and DC gain of their OTAs, the
+resonator, the NRZ DAC with its delay, the comparator's offset, the residual
+input offset, the input-referred thermal noise and a swing clamp on each
+integrator. The model bench takes every parameter from the block testbenches
+at the same corner and prints the SNDR at -6 dBFS with the loss that each
+term costs. With ideal blocks it reproduces the sampled loop of
+model/coefficients.py bit for bit.
+
 The offset-stabilized OTA (osota) is drawn by one klayout.db script,
 layout/osota.py, in rows of devices facing routing channels. The input pairs
 of the main OTA and of both nulling amplifiers, and the auxiliary pairs, are
@@ -68,11 +77,11 @@ table.
 ## 2. Results
 
 The figures below come from the whole sign-off run that `bash .ci/run` made
-on a clean clone of the commit that moved osota's rows onto its extracted
-netlist, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
+on a clean clone of the commit that added the model and the decimator, at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
 and C) and ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch
 samples a corner where a row asks for them. Each figure is the worst over the
-row's runs. No figure comes from the model, which is not built yet.
+row's runs. The model's figures are marked as such.
 
 Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
 LVS, the main-path UGF on its extracted netlist, and the wiring balance of
@@ -122,14 +131,19 @@ schematic.
 | int2_pm                   | >= 60 deg    | 62.08 deg       | ff_hot, -20 C                        | int2_ac         | schematic | met     |
 | int2_cm_pm                | >= 45 deg    | 58.81 deg       | ff_hot, 85 C                         | int2_ac         | schematic | met     |
 | subpath_stability         | <= 50 uV     | 4.721 uV        | ss_cold                              | subpath_pulse   | extracted | met     |
-| ones_density              | 0.73 to 0.77 | 0.75007         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| ones_density              | 0.73 to 0.77 | 0.74994         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
 | function_typical          | <= 0.02      | 3.4e-5          | tt, +0.45 V                          | modulator       | schematic | met     |
-| startup                   | <= 20 us     | 0.7772 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| startup                   | <= 20 us     | 0.7770 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
 | power                     | <= 2.7 mW    | 2.271 mW        | tt, +0.45 V                          | modulator       | schematic | met     |
 | drift (stretch)           | <= 0.1 uV/C  | 0.0102 uV/C     | ff_hot                               | drift           | extracted | met     |
-| sndr, sndr_stretch        | >= 74, 76 dB | none            |                                      | model           |           | pending |
-| agreement                 | <= 0.01      | none            |                                      | agreement       |           | pending |
-| decimator_*               | 0 errors     | none            |                                      | decimator       |           | pending |
+| sndr (model)              | >= 74 dB     | 68.83 dB        | ff_hot (71.57 at tt)                 | model           | extracted | pending |
+| sndr_stretch (model)      | >= 76 dB     | 68.83 dB        | ff_hot                               | model           | extracted | missed  |
+| agreement                 | <= 0.01      | 0.00194         | ff_hot, +0.45 V                      | agreement       | schematic | met     |
+| decimator_bench           | 0 words      | 0               |                                      | decimator_sim   | RTL       | met     |
+| decimator_reset           | 0 bits       | 0               |                                      | decimator_sim   | RTL       | met     |
+| decimator_route           | 0            | 0               |                                      | decimator_flow  | routed    | met     |
+| decimator_slack_slow      | >= 0 ns      | 0.763 ns (hold) | ss, 100 C, 1.60 V Liberty            | decimator_flow  | routed    | met     |
+| decimator_slack_fast      | >= 0 ns      | 0.171 ns (hold) | ff, -40 C, 1.95 V Liberty            | decimator_flow  | routed    | met     |
 
 The project's own rows, which cover the design review's findings, are listed in
 the following table.
@@ -146,7 +160,7 @@ the following table.
 | comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                              | comparator      |           | met     |
 | dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          |           | met     |
 | int2_gbw                  | >= 30 MHz    | 32.75 MHz       | ss_cold, 85 C                        | int2_ac         |           | met     |
-| int2_swing                | <= 600 mV    | 380.7 mV        | ff_hot, +0.45 V                      | modulator       | schematic | met     |
+| int2_swing                | <= 600 mV    | 524.7 mV        | ff_hot, +0.45 V                      | modulator       | schematic | met     |
 | null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | schematic | met     |
 | null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | schematic | met     |
 | noise_unlisted            | <= 1 uVrms   | 0.0859 uVrms    | tt                                   | noise           | schematic | met     |
@@ -155,10 +169,18 @@ the following table.
 | subpath_peak              | <= 1000 uV   | 670.8 uV        | ff_hot                               | subpath_pulse   | extracted | met     |
 | subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | extracted | met     |
 | retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | schematic | met     |
+| handover_kick             | <= 4 uV      | 10.3 uV         | tt, -0.45 V                          | modulator       | schematic | pending |
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped, drawn into the layout as well) is caught by offset_injected_modulator
-on the extracted core, at 471.4 uV.
+on the extracted core, at 471.4 uV. The planted logic fault
+decimator_short_register (the third integrator a bit short) is caught by
+decimator_bench with 70 differing words. The model's sndr is the model's
+figure with every block taken from its testbench at the corner, osota
+extracted. function_typical and handover_kick lost their run at tt and 0 V to
+a 12-minute time-out on the loaded machine, so their figures at 0 V come from a
+scratch run of the modulator bench at tt (4.95 uV of kick); the time-out is now
+30 minutes.
 
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis. The drift row runs without
@@ -194,6 +216,7 @@ make modulator     # the whole modulator at tt, +0.45 V DC: ones-density and pow
 make mismatch      # offset at tt over 100 mismatch samples, with its histogram
 make crossings     # each block's shortest bench at the crossings of the ranges
 make sine          # the transistor modulator on a coherent sine, -6 and -12 dBFS
+signoff sim signoff/mote_nuller.toml model --corner tt   # the model's SNDR at one corner
 make decimator     # the sinc3 decimator's self-checking testbench in Icarus
 make decimator_flow  # the decimator through the stock OpenROAD flow on sky130hd
 ```
@@ -245,17 +268,23 @@ alone gives about 59 minutes, over the 30 minutes that CI aims at.
 ## 5. Open items
 
 Every item that is not met or not built stands in signoff/pending with its
-reason and best figure, and CI prints that list. These are the model with its
-SNDR and agreement rows, the decimator and its flow, the planted fault that
-moves a model figure, the logic fault and the datasheet. Besides those, three
-design items stay open:
+reason and best figure, and CI prints that list. These are listed below.
 
+- sndr: the model gives 71.57 dB at tt, 71.63 dB at ss_cold and 68.83 dB at
+  ff_hot against 74 dB. The ideal loop with the design's coefficients gives
+  72.40 dB, and three loops tried in the model reach at best 73.55 dB at tt
+  (doc/failures.rst, 1.10). None is carried into the transistors yet.
+- handover_kick: the mean current that osota draws from the summing nodes in
+  the running modulator reads 10.3 uV at the input at tt and -0.45 V against
+  the budget's 4 uV.
 - The sub-path corrects about +/-12 mV at ss_cold against the +/-20 mV of the
-  plan.
-- No bench measures the charge that the incoming nulling amplifier's inputs
-  take from the summing nodes at each handover.
+  plan (correction_range).
 - The sine figures are not shown converged: -12 dBFS moves by 2.9 dB between
-  reltol 2e-3 and 2e-4.
+  reltol 2e-3 and 2e-4 (sine_convergence).
+- The modulator and gating benches run on osota's schematic copy
+  (modulator_extracted).
+- The planted circuit fault that moves a model figure, and the datasheet, are
+  not built.
 
 Design failures met while building, with their causes and fixes, are kept in
 doc/failures.rst. The budgets are in doc/error_budget.rst, the design review's
