@@ -260,10 +260,13 @@ All are rounded.
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
-`bash .ci/run` on a clean clone with an empty HOME took 17.3 minutes of wall
-time and 118 CPU minutes on 8 cores, and ended with exit code 0, SIGNOFF PASS
-for osota and SIGNOFF OPEN for the whole modulator. On 2 cores the CPU time
-alone gives about 59 minutes, over the 30 minutes that CI aims at.
+`bash .ci/run` on a clean clone of the commit that gave the modulator runs
+30 minutes, with an empty HOME, took 54.0 minutes of wall time and 368 CPU
+minutes on 8 cores and exited with code
+0, SIGNOFF PASS for osota and SIGNOFF OPEN for the whole modulator. That is over the
+30 minutes that CI aims at: the extracted core makes the offset,
+offset_injected, subpath_pulse and drift runs 2 to 5 times longer, and the
+agreement row runs the whole modulator nine times.
 
 ## 5. Open items
 
