@@ -77,8 +77,8 @@ table.
 ## 2. Results
 
 The figures below come from the whole sign-off run that `bash .ci/run` made
-on a clean clone of the commit that added the model and the decimator, at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
+on clean clones of the commits that added the model and the decimator and
+that raised the modulator's time-out, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
 and C) and ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch
 samples a corner where a row asks for them. Each figure is the worst over the
 row's runs. The model's figures are marked as such.
@@ -177,10 +177,10 @@ on the extracted core, at 471.4 uV. The planted logic fault
 decimator_short_register (the third integrator a bit short) is caught by
 decimator_bench with 70 differing words. The model's sndr is the model's
 figure with every block taken from its testbench at the corner, osota
-extracted. function_typical and handover_kick lost their run at tt and 0 V to
-a 12-minute time-out on the loaded machine, so their figures at 0 V come from a
-scratch run of the modulator bench at tt (4.95 uV of kick); the time-out is now
-30 minutes.
+extracted. In that run one modulator run (tt, 0 V) passed its 12-minute time-out on the
+loaded machine. The time-out is now 30 minutes, and the rerun of the whole CI
+on that commit met every row that is not pending, with handover_kick at
+4.95 uV (0 V) to 10.3 uV (-0.45 V).
 
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis. The drift row runs without
