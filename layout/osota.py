@@ -655,6 +655,19 @@ def channel_slots(name, spans, straps, reach, shielded):
     return intervals, slot_of, count, shields
 
 
+def draw_shields(lib, cell, shields, bottoms, vss_x, track_y=None):
+    """Shield tracks of each channel, tied to the VSS strap at vss_x. Their
+    heights join track_y["VSS"] where given, so that the strap reaches them."""
+    for index, guards in shields.items():
+        for left, right, slot in guards:
+            y = bottoms[index] + CHANNEL_END + slot * TRACK
+            if track_y is not None:
+                track_y.setdefault("VSS", []).append(y)
+            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
+            lib.box(cell, "met2", vss_x - 185, y - 185, vss_x + 185, y + 185)
+            lib.box(cell, "via2", vss_x - 100, y - 100, vss_x + 100, y + 100)
+
+
 def block(lib, name, tiers, centred=False, order=None, shielded=()):
     """Draw one block from its tiers, listed bottom to top.
 
@@ -781,14 +794,7 @@ def block(lib, name, tiers, centred=False, order=None, shielded=()):
 
     # Channels
     track_y = {}
-    for index, guards in shields.items():
-        for left, right, slot in guards:
-            y = bottoms[index] + CHANNEL_END + slot * TRACK
-            x = straps["VSS"]
-            track_y.setdefault("VSS", []).append(y)
-            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
-            lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
-            lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+    draw_shields(lib, cell, shields, bottoms, straps["VSS"], track_y)
     for index, (intervals, slot_of, _) in slots.items():
         for left, right, net in intervals:
             y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
@@ -1193,13 +1199,7 @@ def assemble(lib, name, tiers, probes=(), order=None, shielded=()):
     # Channels
     track_y = {}
     stubs, landed = [], {}
-    for index, guards in shields.items():
-        for left, right, slot in guards:
-            y = bottoms[index] + CHANNEL_END + slot * TRACK
-            x = straps["VSS"]
-            lib.box(cell, "met2", left, y - WIRE // 2, right, y + WIRE // 2)
-            lib.box(cell, "met2", x - 185, y - 185, x + 185, y + 185)
-            lib.box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+    draw_shields(lib, cell, shields, bottoms, straps["VSS"])
     for index, (intervals, slot_of, _) in slots.items():
         for left, right, net in intervals:
             y = bottoms[index] + CHANNEL_END + slot_of[net] * TRACK
