@@ -119,6 +119,13 @@ Each entry gives what failed, its cause and the fix.
    into the transistors yet. The direct path needs a summing node ahead of
    the comparator, which is an architecture change.
 
+1.11 Modulator run past its time-out under load
+   With the model and agreement benches added, a whole-modulator run at tt
+   and 0 V passed its 12-minute time-out while nine agreement runs shared the
+   8 cores (clean-clone CI of the commit that added the model), so
+   function_typical and handover_kick gave no value. The time-out is now
+   30 minutes, and the rerun of CI met every row that is not pending.
+
 2. Offset-stabilized OTA
 ========================
 
@@ -244,6 +251,19 @@ Each entry gives what failed, its cause and the fix.
    output and precharge line) changed nothing while the feedthrough
    dominated, and with it cancelled they bring the worst case at tt to
    5.0 uV, so they are kept (0.11 mW more).
+
+2.14 Two stub vias closer than a via pitch
+   With the nulling amplifier's straps reordered, a pin from each row of the
+   top level landed 0.18 um apart on one track, and their via2 cuts merged
+   into a 0.38 um cut (KLayout via2.1a_b, four markers, signoff run of
+   signoff/osota.toml). The second stub of a net now shares the first one's
+   via through their overlapping met3, and DRC is clean.
+
+2.15 ngspice error test matching a figure's name
+   benches/run_injected.py first treated any output line beginning with
+   "error" as an ngspice error, so subpath_pulse failed on its own figure
+   error_peak (scratch run at tt). It now looks for ngspice's error forms
+   only, and a unit test holds both cases.
 
 3. Nulling amplifier, switches and phase driver
 ===============================================
