@@ -132,7 +132,7 @@ schematic.
 | int2_cm_pm                | >= 45 deg    | 58.81 deg       | ff_hot, 85 C                         | int2_ac         | schematic | met     |
 | subpath_stability         | <= 50 uV     | 4.721 uV        | ss_cold                              | subpath_pulse   | extracted | met     |
 | ones_density              | 0.73 to 0.77 | 0.74994         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
-| function_typical          | <= 0.02      | 3.4e-5          | tt, +0.45 V                          | modulator       | schematic | met     |
+| function_typical          | <= 0.02      | 0.00183         | tt, -0.45 V                          | modulator       | schematic | met     |
 | startup                   | <= 20 us     | 0.7770 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
 | power                     | <= 2.7 mW    | 2.271 mW        | tt, +0.45 V                          | modulator       | schematic | met     |
 | drift (stretch)           | <= 0.1 uV/C  | 0.0102 uV/C     | ff_hot                               | drift           | extracted | met     |
@@ -173,7 +173,14 @@ the following table.
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped, drawn into the layout as well) is caught by offset_injected_modulator
-on the extracted core, at 471.4 uV. The planted logic fault
+on the extracted core, at 471.4 uV. The planted circuit fault
+rin_length_transposed (two digits of the positive input resistor's length
+transposed, so that side's Rin is 18% high) moves the model's Rin, which the
+passives deck reads on that side, further than it moves the transistors,
+which average both sides. It is caught by agreement: a scratch
+`signoff sim signoff/mote_nuller.toml agreement --corner tt --at vin=0.45` on
+the patched copy read a transistor density of 0.73044 against the model's
+0.71289, a gap of 0.01755. The planted logic fault
 decimator_short_register (the third integrator a bit short) is caught by
 decimator_bench with 70 differing words. The model's sndr is the model's
 figure with every block taken from its testbench at the corner, osota
@@ -286,10 +293,10 @@ reason and best figure, and CI prints that list. These are listed below.
   reltol 2e-3 and 2e-4 (sine_convergence).
 - The modulator and gating benches run on osota's schematic copy
   (modulator_extracted).
-- The planted circuit fault that moves a model figure, and the datasheet, are
-  not built.
 
-Design failures met while building, with their causes and fixes, are kept in
+The datasheet, doc/datasheet.rst, carries the same figures as the tables of
+section 2, with each row's margin and source. Design failures met while
+building, with their causes and fixes, are kept in
 doc/failures.rst. The budgets are in doc/error_budget.rst, the design review's
 findings with their coverage in doc/design_review.rst, and the long runs in
 doc/sweeps.rst.
