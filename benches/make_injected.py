@@ -14,7 +14,8 @@ testbench can break the sub-path loop between Chm and the auxiliary pair.
 osota_named is the schematic as it stands, for testbenches that name its
 devices, which an extracted osota renumbers, and mote_nuller_named is the
 modulator built on it, for the long transient testbenches, with ammeters
-(vkickp, vkickn) in front of osota's inputs.
+(vkickp, vkickn) in front of osota's inputs. mote_nuller_drawn is the same
+modulator on osota itself, which a sign-off netlist gives as extracted.
 """
 
 import argparse
@@ -134,8 +135,8 @@ def probed_nodes_present(body):
         raise NetlistError("sub-path nodes missing: " + " ".join(missing))
 
 
-def modulator_body(text):
-    """The modulator's lines with its osota instance on osota_named."""
+def modulator_body(text, name="mote_nuller_named", core="osota_named"):
+    """The modulator's lines as subcircuit name, with its osota instance on core."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "mote_nuller"]]
     if len(starts) != 1:
@@ -144,7 +145,7 @@ def modulator_body(text):
     for line in lines[starts[0]:]:
         words = line.split()
         if words and words[0].lower() == ".ends":
-            out.append(".ends mote_nuller_named")
+            out.append(".ends " + name)
             break
         if instance_model(line) == "osota":
             found += 1
@@ -156,9 +157,9 @@ def modulator_body(text):
             out.append("vkickp  sp   sp_kick  0")
             out.append("vkickn  sn   sn_kick  0")
             line = re.sub(r"^(\S+\s+)sp(\s+)sn(\s)", r"\1sp_kick\2sn_kick\3", line)
-            line = re.sub(r"\bosota\s*$", "osota_named", line)
+            line = re.sub(r"\bosota\s*$", core, line)
         elif words and words[0] == ".subckt":
-            line = line.replace(".subckt mote_nuller ", ".subckt mote_nuller_named ", 1)
+            line = line.replace(".subckt mote_nuller ", ".subckt %s " % name, 1)
         out.append(line)
     else:
         raise NetlistError("mote_nuller has no .ends")
@@ -210,6 +211,12 @@ def generate(text, modulator=None):
             "",
         ]
         lines += modulator_body(modulator)
+        lines += [
+            "",
+            "* ---- the modulator on osota as the netlist gives it " + "-" * 26,
+            "",
+        ]
+        lines += modulator_body(modulator, "mote_nuller_drawn", "osota")
         lines += [""]
     return "\n".join(lines)
 

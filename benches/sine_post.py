@@ -29,8 +29,8 @@ def deck_parameter(deck, name):
     return float(match.group(1))
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def record(folder):
+    """Bits of one sine run folder, with the deck's level, bin, length and settling."""
     deck = (folder / "run.sp").read_text()
     level = deck_parameter(deck, "level_dbfs")
     signal_bin = int(deck_parameter(deck, "signal_bin"))
@@ -42,6 +42,12 @@ def main():
     wave = rawfile.read(folder / "sine.raw")
     instants = (settle + np.arange(count)) * TCLK + TCLK / 2 + 10e-9
     bits = spectrum.decisions(wave["time"], wave["v(dout)"] / wave["v(vdd)"], 0.5, instants)
+    return bits, level, signal_bin, count, settle
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    bits, level, signal_bin, count, settle = record(folder)
 
     figures = spectrum.analyse(bits, signal_bin, OSR)
     _, index, peak = spectrum.lowpassed_error(bits, signal_bin, OSR, VREF)

@@ -269,6 +269,16 @@ class BlockFigures:
         rows += [(block, name, value) for block, values in self.blocks.items() for name, value in values.items()]
         return [f"{block}_{name} = {value:.6g}" for block, name, value in rows]
 
+    @classmethod
+    def parse(cls, text, source="log"):
+        """The figures that lines() printed, read back from a bench's log."""
+        passives = figures(text, [f"passives_{name}" for name in PASSIVE_FIGURES], source)
+        found = cls({name: passives[f"passives_{name}"] for name in PASSIVE_FIGURES}, {})
+        for block, (_, names) in BLOCKS.items():
+            values = figures(text, [f"{block}_{name}" for name in names], source)
+            found.blocks[block] = {name: values[f"{block}_{name}"] for name in names}
+        return found
+
 
 def measure(signoff, report=None):
     """Run the passives deck and every block testbench; return BlockFigures."""

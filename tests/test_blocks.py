@@ -172,3 +172,38 @@ def test_figure_lines_name_their_block():
     lines = figures_at().lines()
     assert "ota_ac_ugf_mhz = 22" in lines
     assert "passives_ci1_f = 1.3e-11" in lines
+
+
+# ---- Printed block figures --------------------------------------------------------
+
+def printed_figures():
+    passives = {name: 1000.0 + index for index, name in enumerate(blocks.PASSIVE_FIGURES)}
+    measured = {block: {name: -2.5e-3 * (index + 1) for index, name in enumerate(names)}
+                for block, (_, names) in blocks.BLOCKS.items()}
+    return blocks.BlockFigures(passives, measured)
+
+
+def test_printed_figures_read_back():
+    found = printed_figures()
+    again = blocks.BlockFigures.parse("\n".join(["model: start"] + found.lines() + ["sndr_db = 71.57"]))
+    assert again == found
+
+
+def test_printed_figures_keep_the_last_value():
+    lines = printed_figures().lines()
+    text = "\n".join(["passives_rin_ohm = 5"] + lines)
+    assert blocks.BlockFigures.parse(text).passives["rin_ohm"] == 1000.0
+
+
+@pytest.mark.parametrize("drop", ["passives_rdac_ohm", "int2_ac_gbw_mhz", "noise_vn_uvrms"])
+def test_printed_figures_missing_one_fail(drop):
+    lines = [line for line in printed_figures().lines() if not line.startswith(drop + " ")]
+    with pytest.raises(blocks.BenchError, match=drop):
+        blocks.BlockFigures.parse("\n".join(lines))
+
+
+def test_printed_figures_garbled_fail():
+    lines = [line.replace("= ", "= x") if line.startswith("ota_ac_ugf_mhz") else line
+             for line in printed_figures().lines()]
+    with pytest.raises(blocks.BenchError, match="ota_ac_ugf_mhz"):
+        blocks.BlockFigures.parse("\n".join(lines))
