@@ -20,8 +20,8 @@ vcm   vcm   0     dc 0.9 ac 0
 vfirst first 0    0.9
 xr2p  first jp    vss  sky130_fd_pr__res_high_po w=1 l=306.6
 xr2n  first jn    vss  sky130_fd_pr__res_high_po w=1 l=306.6
-xrzp  outn  mzp   vss  sky130_fd_pr__res_high_po w=1 l=166
-xrzn  outp  mzn   vss  sky130_fd_pr__res_high_po w=1 l=166
+xrzp  outn  mzp   vss  sky130_fd_pr__res_high_po w=1 l=215.8
+xrzn  outp  mzn   vss  sky130_fd_pr__res_high_po w=1 l=215.8
 xcip  jp    mzp        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57
 xcin  jn    mzn        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57
 cbp   mzp   0     70f

@@ -115,9 +115,30 @@ Each entry gives what failed, its cause and the fix.
 
    The ideal loop with the direct path reaches about 74.1 dB, and 73.84 dB
    with the blocks and no noise, so 74 dB is out of reach at every corner in
-   this architecture with these coefficients. None of the three is carried
-   into the transistors yet. The direct path needs a summing node ahead of
-   the comparator, which is an architecture change.
+   this architecture with these coefficients. The direct path needs a summing
+   node ahead of the comparator, which is an architecture change, and the
+   4 ns retiming delay a new comparator timing, so neither is carried into
+   the transistors.
+
+   The first try is carried in, as Rz of 1.3 times the fitted 54.3 kohm
+   (70.6 kohm). A scan of the factor in the model with the block figures of
+   the clean-clone run gave the worst corner below.
+
+   ======  ========  ========  ========
+   factor  tt        ss_cold   ff_hot
+   ======  ========  ========  ========
+   1.0     71.60     71.70     68.88
+   1.1     72.09     71.95     69.92
+   1.2     72.51     71.89     70.40
+   1.25    72.70     71.59     70.74
+   1.3     72.78     71.39     70.90
+   ======  ========  ========  ========
+
+   With the new Rz in the schematics, the model bench at ff_hot gives
+   70.82 dB (scratch `signoff sim signoff/mote_nuller.toml model --corner
+   ff_hot`), the second integrator's peak swing in the modulator bench at
+   ff_hot and +0.45 V falls from 525 mV to 365 mV, and int2_pm rises from
+   62.1 to 62.9 deg. The row stays short of 74 dB and on the pending list.
 
 1.11 Modulator run past its time-out under load
    With the model and agreement benches added, a whole-modulator run at tt
@@ -340,6 +361,30 @@ Each entry gives what failed, its cause and the fix.
    input, which no bench row saw. The pair went back to W = 32, which gives
    20.5 uVrms at ff_hot in the noise bench against 19.0 with the wide pair, and
    the term is on the pending list until a bench measures it.
+
+3.13 Handover kick at the modulator input (open)
+   handover_kick holds the mean current that osota draws from the summing
+   nodes over 100 us of the modulator bench, times Rin, to 4 uV. It read
+   10.3 uV at tt and -0.45 V. A scratch run of the same bench to 625 us gave
+   -10.3, -4.8, -11.4, +0.5 and -1.2 uV in its five 100 us windows and
+   -5.4 uV over all 500 us, so the row's window holds a real mean and a
+   window-to-window spread of the same size. The charge comes at the
+   handovers, when the incoming amplifier's inputs leave VCM and join the
+   summing nodes at Vx, which is set by the bit in that clock period. For a
+   DC input whose pattern repeats within eight clocks every handover sees
+   the same bit, so the charge does not average out.
+
+   The nulling input pair went from W = 32, L = 1 to W = 16, L = 0.5, a
+   quarter of the gate area at the same W/L. In the same runs the -0.45 V
+   windows read -1.7, -1.0, +1.5, +6.9 and +2.1 uV, and +1.6 uV over 500 us.
+   The 100 us figure at tt is 1.7 uV at -0.45 V, 5.3 uV at 0 V and 0.05 uV
+   at +0.45 V, against 10.3, 4.95 and 6.0 uV before. At 0 V the charge did
+   not fall with the pair's area. A mean over one auto-zero period at each
+   end of the window, which removes the current that only charges osota's
+   input capacitance, gave +7.3 uV before and -5.2 uV after, so the 0 V
+   charge does not scale with the pair's area. Its source (the input
+   switches and their dummies, the wiring, or the main OTA's own input) has
+   not been separated by probes. The row stays on the pending list.
 
 4. Second integrator, comparator, DAC and bias
 ==============================================

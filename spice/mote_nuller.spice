@@ -34,8 +34,11 @@ xrrcn   rtn  VCM  VSS  sky130_fd_pr__res_high_po  w=1     l=277     $ 90 kohm sh
 * ---- Second integrator -------------------------------------------------------------
 xr2p    o1p  tp   VSS  sky130_fd_pr__res_high_po  w=1     l=306.6   $ 100 kohm, b = T/(R2 Ci2)
 xr2n    o1n  tn   VSS  sky130_fd_pr__res_high_po  w=1     l=306.6   $ 100 kohm
-xrzp    o2n  zp   VSS  sky130_fd_pr__res_high_po  w=1     l=166     $ 54.3 kohm, c = Rz/R2
-xrzn    o2p  zn   VSS  sky130_fd_pr__res_high_po  w=1     l=166     $ 54.3 kohm
+* Rz is 1.3 times the 54.3 kohm that the coefficient fit gives, because the
+* two OTAs' finite GBW adds phase that the fit leaves out. The model puts the
+* worst corner (ff_hot) 2 dB higher and the second integrator's swing lower.
+xrzp    o2n  zp   VSS  sky130_fd_pr__res_high_po  w=1     l=215.8   $ 70.6 kohm, c = Rz/R2
+xrzn    o2p  zn   VSS  sky130_fd_pr__res_high_po  w=1     l=215.8   $ 70.6 kohm
 xci2p   tp   zp        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57   $ 11.2 pF, b = 0.35
 xci2n   tn   zn        sky130_fd_pr__cap_mim_m3_1 w=74.57 l=74.57   $ 11.2 pF
 xint2   tp tn o2p o2n VCM ib_int2 VDD VSS  int2_ota
