@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine mismatch crossings clean
+        sine mismatch crossings plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -44,6 +44,12 @@ mismatch: setup
 crossings: setup
 	$(SIGNOFF) sim $(SWEEPS) ota_ac null_ac int2_ac dac_dc comparator offset offset_injected op_check \
 	  --corner ss_cold,ff_lowv_hot,ss_lowrc,ff_highrc --samples 0 --out build/sweeps/crossings
+
+# The datasheet plots run their benches under build/plots/ instead, three at a
+# time, and record their figures in doc/plots/datasheet_plots.txt.
+plots: setup
+	@test -f build/layout/osota.gds || $(MAKE) layout
+	$(PYTHON) sweeps/datasheet_plots.py --signoff $(SIGNOFF)
 
 # ---- Layout -------------------------------------------------------------------
 # GDS goes to build/layout only and is never committed.

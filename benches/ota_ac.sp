@@ -73,6 +73,7 @@ ac dec 40 1 1e10
 let gain   = (v(outp)-v(outn))/(v(inp)-v(inn))
 let gdb    = db(gain)
 let gph    = 180/pi*cph(gain)
+wrdata loop_gain.txt gdb gph
 meas ac a1_db find gdb at=10
 meas ac ugf_hz when gdb=0 fall=1
 if ugf_hz > 0
