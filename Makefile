@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine mismatch crossings plots clean
+        sine mismatch crossings modulator_drawn plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -44,6 +44,15 @@ mismatch: setup
 crossings: setup
 	$(SIGNOFF) sim $(SWEEPS) ota_ac null_ac int2_ac dac_dc comparator offset offset_injected op_check \
 	  --corner ss_cold,ff_lowv_hot,ss_lowrc,ff_highrc --samples 0 --out build/sweeps/crossings
+
+# The modulator bench on the extracted osota, at tt and the three DC inputs
+modulator_drawn: setup
+	@test -f build/layout/osota.gds || $(MAKE) layout
+	mkdir -p build/sweeps
+	sed 's/ mote_nuller_named$$/ mote_nuller_drawn/' benches/modulator.sp > build/sweeps/modulator_drawn.sp
+	grep -q ' mote_nuller_drawn$$' build/sweeps/modulator_drawn.sp
+	$(SIGNOFF) sim sweeps/drawn.toml modulator --corner tt --at vin=-0.45,0,0.45 -j 3 \
+	  --out build/sweeps/modulator_drawn
 
 # The datasheet plots run their benches under build/plots/ instead, three at a
 # time, and record their figures in doc/plots/datasheet_plots.txt.
