@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine mismatch crossings modulator_drawn plots clean
+        sine sine_model mismatch crossings modulator_drawn plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -35,6 +35,10 @@ sine: setup
 	  $(SIGNOFF) sim $(SWEEPS) sine --corner tt --at level_dbfs=$$level --at rtol=$$rtol \
 	    --out build/sweeps/sine_$${level}_$$rtol; \
 	done; done
+
+# The -6 dBFS record at 2e-3 against the model, with the parameters of make plots
+sine_model:
+	$(PYTHON) sweeps/sine_model.py build/sweeps/sine_-6_2e-3 build/plots/model --plot doc/plots/sine_model.png
 
 mismatch: setup
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 100 -j 3 --out build/sweeps/offset100

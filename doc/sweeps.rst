@@ -116,6 +116,28 @@ at -6 dBFS (the handover's signal-dependent residual, DAC inter-symbol
 interference, the first integrator's input stage under the clock-rate steps)
 have not yet been separated by probes.
 
+A third -6 dBFS run at reltol 2e-3 was made on the circuit with the 40 uA
+precharge followers, the lengthened latch pair and the drawn-core wiring
+loads, before the nulling input pair was cut to W = 16, L = 0.5 and Rz raised
+to 70.6 kohm. It gives 67.44 dB, an in-band error of -66.62 dBc, harmonics
+at the floor (-81.7 dBc), a largest low-passed error of 305 uV at 571.9 us
+and no conflict, in about 72 minutes of CPU time. A -6 dBFS run at reltol
+2e-4 on the same circuit was started beside it.
+
+`make sine_model` (sweeps/sine_model.py) runs the model on the
+same tone, level, length, settling and window, with the parameters that a
+model bench run at tt printed for the same circuit (build/plots/model of
+`make plots`). On that record the model gives 69.68 to 74.40 dB over 8 noise
+seeds (71.80 dB pooled), and the ideal continuous-time loop 73.99 dB. A
+single 4096-clock record therefore moves by several dB with the noise alone.
+The transistors' 67.44 dB lies 2.2 dB under the lowest seed. Their error sits
+about 8 dB above the model's from DC to 13 kHz and meets it near 15 kHz
+(doc/plots/sine_model.png), which points at a white in-band term that the
+model lacks. The candidates are the handover charge, which moves with the bit
+at each handover (doc/failures.rst, 3.13), the DAC's inter-symbol
+interference, and the solver's own error at 2e-3. None is in the model yet,
+and they are listed here until probes separate them.
+
 (*) First-cut nulling amplifier. The largest low-passed error is 377 uV at
 1557 us in the -6 dBFS run and 330 uV at 366.8 us in the -12 dBFS run, both at
 2e-3, against 753 uV in the first run. A run at 2e-3 takes about 50 minutes of CPU time.

@@ -97,7 +97,7 @@ def main(argv=None):
     print(f"model_sndr_db = {model_db[0]:.2f}")
     print(f"model_error_dbc = {model_runs[0][1]['error_dbc']:.2f}")
     print(f"model_sndr_pooled_db = {continuous.mean_db(model_db):.2f}")
-    print(f"model_sndr_spread_db = {max(model_db) - min(model_db):.2f} over {NOISE_SEEDS} noise seeds")
+    print(f"model_sndr_range_db = {min(model_db):.2f} to {max(model_db):.2f} over {NOISE_SEEDS} noise seeds")
     print(f"ideal_sndr_db = {ideal['sndr_db']:.2f}")
     for order, value in transistor["hd_dbc"].items():
         print(f"hd{order}_dbc = {value:.2f} transistors, {model_runs[0][1]['hd_dbc'][order]:.2f} model")
@@ -116,7 +116,7 @@ def main(argv=None):
         axes.plot(hertz / 1e3, 10 * np.log10(band_spectrum(ideal_bits, OSR) / tone), color="0.7",
                   label=f"ideal loop, {ideal['sndr_db']:.1f} dB")
         axes.plot(hertz / 1e3, 10 * np.log10(band_spectrum(model_runs[0][0], OSR) / tone), color="tab:blue",
-                  label=f"model, {model_db[0]:.1f} dB")
+                  label=f"model, seed 0, {model_db[0]:.1f} dB")
         axes.plot(hertz / 1e3, 10 * np.log10(band_spectrum(bits, OSR) / tone), color="tab:red",
                   label=f"transistors, {transistor['sndr_db']:.1f} dB")
         axes.set_xlabel("frequency (kHz)")
