@@ -374,8 +374,8 @@ Each entry gives what failed, its cause and the fix.
    DC input whose pattern repeats within eight clocks every handover sees
    the same bit, so the charge does not average out.
 
-   The nulling input pair went from W = 32, L = 1 to W = 16, L = 0.5, a
-   quarter of the gate area at the same W/L. In the same runs the -0.45 V
+   A nulling input pair of W = 16, L = 0.5, a quarter of the gate area at
+   the same W/L, was tried. In the same runs the -0.45 V
    windows read -1.7, -1.0, +1.5, +6.9 and +2.1 uV, and +1.6 uV over 500 us.
    The 100 us figure at tt is 1.7 uV at -0.45 V, 5.3 uV at 0 V and 0.05 uV
    at +0.45 V, against 10.3, 4.95 and 6.0 uV before. At 0 V the charge did
@@ -384,7 +384,18 @@ Each entry gives what failed, its cause and the fix.
    input capacitance, gave +7.3 uV before and -5.2 uV after, so the 0 V
    charge does not scale with the pair's area. Its source (the input
    switches and their dummies, the wiring, or the main OTA's own input) has
-   not been separated by probes. The row stays on the pending list.
+   not been separated by probes.
+
+   The smaller pair was drawn (DRC and LVS clean) and taken into a
+   clean-clone CI run, which was stopped after its offset runs. There
+   offset_modulator read 32.86 uV at ff_hot, sample 6 (2 x 10.84 uV of
+   osota offset plus 11.2 uV of switch-kick current times Rin), 30.76 uV at
+   tt and 27.99 uV at ss_cold for the same sample, against the 32 uV of the
+   row, which the first-cut pair meets at 27.5 uV. The new geometry changes
+   every sample's draw, so the worst sample moved from 3 to 6. The pair went
+   back to W = 32, L = 1, and the row handover_kick stays on the pending
+   list. A smaller pair needs the offset_modulator margin first, for
+   example a smaller switch-kick current.
 
 4. Second integrator, comparator, DAC and bias
 ==============================================

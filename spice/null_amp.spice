@@ -42,14 +42,13 @@ xrsink1 sink_ref   rsink_1    VSS             sky130_fd_pr__res_high_po    w=0.6
 xrsink2 rsink_1    VSS        VSS             sky130_fd_pr__res_high_po    w=0.69 l=84.11
 
 * ---- Input pair --------------------------------------------------------------
-* Moderate inversion at 17.5 uA a side gives gm near 0.38 mS. The pair's gate
-* capacitance takes C Vx from the summing node at every handover, so its
-* area is a quarter of the W = 32, L = 1 first cut at the same W/L and gm.
-* The flicker noise that this adds is auto-zeroed, and the noise estimate
-* stays at 20.5 uVrms at ff_hot. Low-threshold devices keep the tail above
-* 0.3 V at ss_cold.
-xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9
-xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.5  nf=8  ad=2.32  as=2.9   pd=18.32 ps=22.9
+* Weak inversion at 17.5 uA a side gives gm near 0.38 mS. The pair's gate
+* capacitance takes C Vx from the summing node at every handover, so the pair
+* is no wider than the noise needs. A pair three times wider cut the noise
+* estimate by only 0.8 uVrms and tripled that charge. Low-threshold devices
+* keep the tail above 0.3 V at ss_cold.
+xmip    fold_n     INP        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
+xmin    fold_p     INN        tail       VSS  sky130_fd_pr__nfet_01v8_lvt  w=32  l=1    nf=8  ad=4.64  as=5.80  pd=2.32  ps=12.64
 xmt1    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt2    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 xmt3    tail       nbias      VSS        VSS  sky130_fd_pr__nfet_01v8      w=4   l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
