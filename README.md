@@ -77,10 +77,10 @@ table.
 ## 2. Results
 
 The figures below come from the whole sign-off run that `bash .ci/run` made
-on clean clones of the commits that added the model and the decimator and
-that raised the modulator's time-out, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, high R
-and C) and ff_hot (ff, 1.9 V, 85 C, low R and C), with 8 fixed-seed mismatch
-samples a corner where a row asks for them. Each figure is the worst over the
+on a clean clone of the commit that returned the nulling input pair to
+W = 32, L = 1 (Rz at 70.6 kohm), at the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C),
+with 8 fixed-seed mismatch samples a corner where a row asks for them. Each figure is the worst over the
 row's runs. The model's figures are marked as such.
 
 Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
@@ -128,17 +128,17 @@ schematic.
 | main_cm_pm                | >= 45 deg    | 54.69 deg       | ff_hot, -20 C                        | ota_ac          | extracted | met     |
 | null_pm                   | >= 45 deg    | 89.37 deg       | ff_hot, 85 C                         | null_ac         | schematic | met     |
 | null_cm_pm                | >= 45 deg    | 69.09 deg       | ff_hot, -20 C                        | null_ac         | schematic | met     |
-| int2_pm                   | >= 60 deg    | 62.08 deg       | ff_hot, -20 C                        | int2_ac         | schematic | met     |
-| int2_cm_pm                | >= 45 deg    | 58.81 deg       | ff_hot, 85 C                         | int2_ac         | schematic | met     |
+| int2_pm                   | >= 60 deg    | 62.86 deg       | ff_hot, -20 C                        | int2_ac         | schematic | met     |
+| int2_cm_pm                | >= 45 deg    | 58.97 deg       | ff_hot, 85 C                         | int2_ac         | schematic | met     |
 | subpath_stability         | <= 50 uV     | 4.721 uV        | ss_cold                              | subpath_pulse   | extracted | met     |
-| ones_density              | 0.73 to 0.77 | 0.74994         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
-| function_typical          | <= 0.02      | 0.00183         | tt, -0.45 V                          | modulator       | schematic | met     |
-| startup                   | <= 20 us     | 0.7770 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| ones_density              | 0.73 to 0.77 | 0.74810         | ss_cold, +0.45 V                     | modulator       | schematic | met     |
+| function_typical          | <= 0.02      | 4.8e-5          | tt, 0 V                              | modulator       | schematic | met     |
+| startup                   | <= 20 us     | 0.7869 us       | ss_cold, +0.45 V                     | modulator       | schematic | met     |
 | power                     | <= 2.7 mW    | 2.271 mW        | tt, +0.45 V                          | modulator       | schematic | met     |
 | drift (stretch)           | <= 0.1 uV/C  | 0.0102 uV/C     | ff_hot                               | drift           | extracted | met     |
-| sndr (model)              | >= 74 dB     | 68.83 dB        | ff_hot (71.57 at tt)                 | model           | extracted | pending |
-| sndr_stretch (model)      | >= 76 dB     | 68.83 dB        | ff_hot                               | model           | extracted | missed  |
-| agreement                 | <= 0.01      | 0.00194         | ff_hot, +0.45 V                      | agreement       | schematic | met     |
+| sndr (model)              | >= 74 dB     | 70.78 dB        | ff_hot (72.65 at tt)                 | model           | extracted | pending |
+| sndr_stretch (model)      | >= 76 dB     | 70.78 dB        | ff_hot                               | model           | extracted | missed  |
+| agreement                 | <= 0.01      | 0.0019          | ss_cold, +0.45 V                     | agreement       | schematic | met     |
 | decimator_bench           | 0 words      | 0               |                                      | decimator_sim   | RTL       | met     |
 | decimator_reset           | 0 bits       | 0               |                                      | decimator_sim   | RTL       | met     |
 | decimator_route           | 0            | 0               |                                      | decimator_flow  | routed    | met     |
@@ -159,8 +159,8 @@ the following table.
 | comparator_delay          | <= 31.25 ns  | 22.48 ns        | ss_cold                              | comparator      |           | met     |
 | comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                              | comparator      |           | met     |
 | dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          |           | met     |
-| int2_gbw                  | >= 30 MHz    | 32.75 MHz       | ss_cold, 85 C                        | int2_ac         |           | met     |
-| int2_swing                | <= 600 mV    | 524.7 mV        | ff_hot, +0.45 V                      | modulator       | schematic | met     |
+| int2_gbw                  | >= 30 MHz    | 32.77 MHz       | ss_cold, 85 C                        | int2_ac         |           | met     |
+| int2_swing                | <= 600 mV    | 394.0 mV        | ff_hot, +0.45 V                      | modulator       | schematic | met     |
 | null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | schematic | met     |
 | null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | schematic | met     |
 | noise_unlisted            | <= 1 uVrms   | 0.0859 uVrms    | tt                                   | noise           | schematic | met     |
@@ -169,7 +169,7 @@ the following table.
 | subpath_peak              | <= 1000 uV   | 670.8 uV        | ff_hot                               | subpath_pulse   | extracted | met     |
 | subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | extracted | met     |
 | retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | schematic | met     |
-| handover_kick             | <= 4 uV      | 10.3 uV         | tt, -0.45 V                          | modulator       | schematic | pending |
+| handover_kick             | <= 4 uV      | 15.1 uV         | tt, +0.45 V                          | modulator       | schematic | pending |
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped, drawn into the layout as well) is caught by offset_injected_modulator
@@ -184,10 +184,11 @@ the patched copy read a transistor density of 0.73044 against the model's
 decimator_short_register (the third integrator a bit short) is caught by
 decimator_bench with 70 differing words. The model's sndr is the model's
 figure with every block taken from its testbench at the corner, osota
-extracted. In that run one modulator run (tt, 0 V) passed its 12-minute time-out on the
-loaded machine. The time-out is now 30 minutes, and the rerun of the whole CI
-on that commit met every row that is not pending, with handover_kick at
-4.95 uV (0 V) to 10.3 uV (-0.45 V).
+extracted. Rz is 1.3 times the value of the coefficient fit, which put the
+model's worst corner 2 dB higher and cut the second integrator's swing
+(doc/failures.rst, 1.10). handover_kick reads 8.1 uV (0 V) to 15.1 uV
+(+0.45 V), and its 100 us window spreads by as much as its mean
+(doc/failures.rst, 3.13).
 
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis. The drift row runs without
@@ -198,14 +199,17 @@ about the threshold that a ramp of 0.1 mV steps finds.
 The DC density rows carry the modulator bench's solver error. At tt and
 +0.45 V the bench gives a ones-density of 0.74997 at its reltol of 2e-3, and a
 scratch copy at reltol 2e-4 gives 0.75001, so the density rows carry an error
-of about 5e-5, well under their 0.02 and 0.73 to 0.77 limits.
+of about 5e-5, well under their 0.02 and 0.73 to 0.77 limits. The 512-clock
+window reads in steps of 0.00195, so ss_cold at +0.45 V reads 0.74810, one
+decision from 0.75.
 
 The long runs outside CI (make mismatch, make crossings and make sine) are
-recorded in doc/sweeps.rst. Over 100 mismatch samples at tt the offset is
-4.21 uV worst (mean 1.45 uV, sigma 1.03 uV), and offset_modulator 15.3 uV
-worst. On a coherent sine at reltol 2e-3 the transistor modulator gives
-65.9 dB of SNDR at -6 dBFS against 73.4 dB for the ideal loop with the same
-coefficients, and 66.9 dB at -12 dBFS against 68.8 dB. At reltol 2e-4 the
+recorded in doc/sweeps.rst. Over 100 mismatch samples at tt on the schematic
+the offset is 4.21 uV worst (mean 1.45 uV, sigma 1.03 uV), and
+offset_modulator 15.3 uV worst. On a coherent sine at reltol 2e-3 the
+transistor modulator, before Rz was raised, gives 67.4 dB of SNDR at -6 dBFS
+against 73.4 dB for the ideal loop with the same coefficients, and 66.9 dB at
+-12 dBFS (an earlier circuit) against 68.8 dB. At reltol 2e-4 the
 -12 dBFS record gives 69.8 dB, so the 2e-3 figures carry about 3 dB of solver
 error and the linearity is not yet shown converged.
 
@@ -223,6 +227,9 @@ make modulator     # the whole modulator at tt, +0.45 V DC: ones-density and pow
 make mismatch      # offset at tt over 100 mismatch samples, with its histogram
 make crossings     # each block's shortest bench at the crossings of the ranges
 make sine          # the transistor modulator on a coherent sine, -6 and -12 dBFS
+make sine_model    # the -6 dBFS record at reltol 2e-3 against the model
+make plots         # the datasheet's loop-gain, model-spectrum and density plots
+make modulator_drawn  # the modulator bench on the extracted osota at tt
 signoff sim signoff/mote_nuller.toml model --corner tt   # the model's SNDR at one corner
 make decimator     # the sinc3 decimator's self-checking testbench in Icarus
 make decimator_flow  # the decimator through the stock OpenROAD flow on sky130hd
@@ -280,17 +287,23 @@ agreement row runs the whole modulator nine times.
 Every item that is not met or not built stands in signoff/pending with its
 reason and best figure, and CI prints that list. These are listed below.
 
-- sndr: the model gives 71.57 dB at tt, 71.63 dB at ss_cold and 68.83 dB at
-  ff_hot against 74 dB. The ideal loop with the design's coefficients gives
-  72.40 dB, and three loops tried in the model reach at best 73.55 dB at tt
-  (doc/failures.rst, 1.10). None is carried into the transistors yet.
+- sndr: the model gives 72.65 dB at tt, 71.29 dB at ss_cold and 70.78 dB at
+  ff_hot against 74 dB. The loop of the coefficient fit gives 72.40 dB, and
+  three loops tried in the model reach at best 73.55 dB at tt
+  (doc/failures.rst, 1.10). The first of them, a larger Rz, is carried into
+  the transistors.
 - handover_kick: the mean current that osota draws from the summing nodes in
-  the running modulator reads 10.3 uV at the input at tt and -0.45 V against
-  the budget's 4 uV.
+  the running modulator reads 15.1 uV at the input at tt and +0.45 V against
+  the budget's 4 uV. A nulling input pair of a quarter the area cut it at
+  +/-0.45 V but not at 0 V, and moved offset_modulator over its limit, so it
+  was not kept (doc/failures.rst, 3.13).
 - The sub-path corrects about +/-12 mV at ss_cold against the +/-20 mV of the
   plan (correction_range).
 - The sine figures are not shown converged: -12 dBFS moves by 2.9 dB between
-  reltol 2e-3 and 2e-4 (sine_convergence).
+  reltol 2e-3 and 2e-4 (sine_convergence). On the same -6 dBFS record the
+  transistors give 67.4 dB and the model 69.7 to 74.4 dB over 8 noise seeds,
+  with an in-band error floor that the model lacks (doc/sweeps.rst,
+  section 3).
 - The modulator and gating benches run on osota's schematic copy
   (modulator_extracted).
 
