@@ -173,10 +173,27 @@ The drawn core also carries its DRC (no marker from KLayout or Magic), its
 LVS (570 devices and 12 ports match) and the ugf row again, in its own
 configuration, and ends SIGNOFF PASS there.
 
+The modulator bench was also run on the extracted core at tt outside CI
+(make modulator_drawn). It agrees with the schematic copy on density and
+power, and reads the handover kick at up to 32.4 uV (doc/sweeps.rst,
+section 4).
+
 Note that the agreement figure is the transistors' ones-density less the
 model's over 512 clocks, so one decision of difference reads 0.00195. The
 drift row runs without mismatch, with 4 mV in series with the main and
 nulling pairs in place of a mismatch draw.
+
+The planted faults of the sign-off are listed in the following table. Each
+is a patch applied to a copy, and each was caught in run S.
+
+=========================  ============================================  =================================
+fault                      slip                                          caught by
+=========================  ============================================  =================================
+precharge_swapped          precharge followers' inputs swapped, drawn    offset_injected_modulator, 471 uV
+mim_tab_detached           every MIM top-plate tab drawn short of it     lvs (signoff/osota.toml)
+rin_length_transposed      two digits of one Rin's length transposed     agreement, 0.0215
+decimator_short_register   the third integrator a bit short              decimator_bench, 70 words
+=========================  ============================================  =================================
 
 5.2 Project rows
 ----------------
@@ -291,19 +308,21 @@ table.
 ===========================  ================  =============================
 figure                       transistors       model
 ===========================  ================  =============================
-SNDR                         67.44 dB          69.68 to 74.40 dB, 8 seeds
+SNDR at reltol 2e-3          67.44 dB          69.68 to 74.40 dB, 8 seeds
+SNDR at reltol 2e-4          71.53 dB
 SNDR pooled over the seeds                     71.80 dB
 in-band error                -66.62 dBc        -74.24 dBc (seed 0)
 HD2, HD3, HD4                -81.7 dBc floor   -89.3, -89.3, -82.9 dBc
 ideal loop on the record                       73.99 dB
 ===========================  ================  =============================
 
-A single record of 4096 clocks moves by several dB with the noise alone. The
-transistors lie 2.2 dB under the model's lowest seed, and their in-band error
-sits about 8 dB above the model's from DC to 13 kHz. The model lacks a white
-in-band term. The handover charge, the DAC's inter-symbol interference and
-the solver's error at 2e-3 are the candidates, and none is in the model yet
-(doc/sweeps.rst, section 3).
+A single record of 4096 clocks moves by several dB with the noise alone. At
+reltol 2e-3 the transistors lie 2.2 dB under the model's lowest seed, and
+their in-band error sits about 8 dB above the model's from DC to 13 kHz. The
+same record at reltol 2e-4 gives 71.53 dB (in-band error -71.07 dBc), inside
+the model's range, so most of that floor is solver error. The handover charge
+and the DAC's inter-symbol interference are not in the model, and the record
+cannot resolve them (doc/sweeps.rst, section 3).
 
 .. image:: plots/sine_model.png
 
@@ -370,5 +389,6 @@ sndr                    72.65 dB at tt and 70.78 dB at ff_hot against 74 dB (mod
 handover_kick           15.1 uV at tt and +0.45 V against 4 uV (schematic)
 correction_range        about +/-12 mV at ss_cold against the +/-20 mV of the plan
 sine_convergence        the transistor sine figures move with the solver tolerance
-modulator_extracted     the modulator and gating rows run on osota's schematic copy
+modulator_extracted     the modulator and gating rows run on osota's schematic copy, and the
+                        extracted core reads the handover kick at up to 32.4 uV
 ======================  =====================================================================

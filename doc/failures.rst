@@ -90,8 +90,10 @@ Each entry gives what failed, its cause and the fix.
    same record gives 65.9 dB and 377 uV with no conflict, and -12 dBFS gives
    66.9 dB against 68.8 dB. The -12 dBFS record gives 69.8 dB at reltol 2e-4,
    so the figures at 2e-3 carry about 3 dB of solver error, and convergence
-   is not yet shown (make sine, doc/sweeps.rst). The remaining causes have not
-   been separated by probes.
+   is not yet shown (make sine, doc/sweeps.rst). On the circuit with the
+   40 uA precharge followers -6 dBFS gives 67.44 dB at 2e-3 and 71.53 dB at
+   2e-4, which lies inside the model's 69.7 to 74.4 dB on the same record.
+   The remaining causes have not been separated by probes.
 
 1.10 Model SNDR below 74 dB (open)
    The model bench gives 71.57 dB at tt, 71.63 dB at ss_cold and 68.83 dB at
@@ -396,6 +398,12 @@ Each entry gives what failed, its cause and the fix.
    back to W = 32, L = 1, and the row handover_kick stays on the pending
    list. A smaller pair needs the offset_modulator margin first, for
    example a smaller switch-kick current.
+
+   With Rz at 70.6 kohm the sign-off run reads 9.2, 8.1 and 15.1 uV at
+   -0.45, 0 and +0.45 V on osota's schematic copy, and make modulator_drawn
+   reads 32.4, 20.3 and 7.8 uV on the extracted core (doc/sweeps.rst,
+   section 4), so the row's schematic figure understates the drawn core's
+   kick.
 
 4. Second integrator, comparator, DAC and bias
 ==============================================

@@ -98,14 +98,16 @@ The results are listed in the following table. Harmonics are in dBc and the
 in-band error excludes them. A harmonic below the error floor is read as one
 bin of that floor (-80.4 dBc at -6 dBFS) and written as floor.
 
-==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
-level       reltol   SNDR      ideal loop  in-band error   ideal error    HD2/HD3     HD4           conflict
-==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
--6 dBFS (*) 2e-3     64.3 dB   73.4 dB     -63.4 dBc       -73.3 dBc      below floor below floor   0 ns
--6 dBFS     2e-3     65.87 dB  73.43 dB    -65.32 dBc      -73.26 dBc     floor       floor         0 ns
--12 dBFS    2e-3     66.85 dB  68.78 dB    -66.89 dBc      -67.61 dBc     -81.9/-81.9 -76.1         0 ns
--12 dBFS    2e-4     69.78 dB  68.78 dB    -69.36 dBc      -67.61 dBc     floor       -82.4         0 ns
-==========  =======  ========  ==========  ==============  =============  ==========  ============  ========
+============  =======  ========  ==========  ==============  =============  ===========  ============  ========
+level         reltol   SNDR      ideal loop  in-band error   ideal error    HD2/HD3      HD4           conflict
+============  =======  ========  ==========  ==============  =============  ===========  ============  ========
+-6 dBFS (*)   2e-3     64.3 dB   73.4 dB     -63.4 dBc       -73.3 dBc      below floor  below floor   0 ns
+-6 dBFS       2e-3     65.87 dB  73.43 dB    -65.32 dBc      -73.26 dBc     floor        floor         0 ns
+-6 dBFS (+)   2e-3     67.44 dB  73.43 dB    -66.62 dBc      -73.26 dBc     floor        floor         0 ns
+-6 dBFS (+)   2e-4     71.53 dB  73.43 dB    -71.07 dBc      -73.26 dBc     floor        -83.7         0 ns
+-12 dBFS      2e-3     66.85 dB  68.78 dB    -66.89 dBc      -67.61 dBc     -81.9/-81.9  -76.1         0 ns
+-12 dBFS      2e-4     69.78 dB  68.78 dB    -69.36 dBc      -67.61 dBc     floor        -82.4         0 ns
+============  =======  ========  ==========  ==============  =============  ===========  ============  ========
 
 The -12 dBFS run at reltol 2e-4 took about 2 h 40 min of CPU time. It gives
 69.78 dB, 2.9 dB above the same record at 2e-3, so the figures at 2e-3 are not
@@ -121,8 +123,12 @@ precharge followers, the lengthened latch pair and the drawn-core wiring
 loads, before the nulling input pair was cut to W = 16, L = 0.5 and Rz raised
 to 70.6 kohm. It gives 67.44 dB, an in-band error of -66.62 dBc, harmonics
 at the floor (-81.7 dBc), a largest low-passed error of 305 uV at 571.9 us
-and no conflict, in about 72 minutes of CPU time. A -6 dBFS run at reltol
-2e-4 on the same circuit was started beside it.
+and no conflict, in about 72 minutes of CPU time. The same record at reltol
+2e-4 gives 71.53 dB, an in-band error of -71.07 dBc, HD2 and HD3 at the floor
+(-86.1 dBc), HD4 at -83.7 dBc and a largest low-passed error of 230 uV at
+1259.8 us, in about 3 hours of CPU time. The two tolerances lie 4.1 dB apart,
+so the 2e-3 figures are not converged, and with two tolerances the 2e-4
+figure is not shown converged either.
 
 `make sine_model` (sweeps/sine_model.py) runs the model on the
 same tone, level, length, settling and window, with the parameters that a
@@ -130,14 +136,46 @@ model bench run at tt printed for the same circuit (build/plots/model of
 `make plots`). On that record the model gives 69.68 to 74.40 dB over 8 noise
 seeds (71.80 dB pooled), and the ideal continuous-time loop 73.99 dB. A
 single 4096-clock record therefore moves by several dB with the noise alone.
-The transistors' 67.44 dB lies 2.2 dB under the lowest seed. Their error sits
-about 8 dB above the model's from DC to 13 kHz and meets it near 15 kHz
-(doc/plots/sine_model.png), which points at a white in-band term that the
-model lacks. The candidates are the handover charge, which moves with the bit
-at each handover (doc/failures.rst, 3.13), the DAC's inter-symbol
-interference, and the solver's own error at 2e-3. None is in the model yet,
-and they are listed here until probes separate them.
+The transistors' 67.44 dB at 2e-3 lies 2.2 dB under the lowest seed, and
+their error sits about 8 dB above the model's from DC to 13 kHz
+(doc/plots/sine_model.png). At 2e-4 the same record gives 71.53 dB, inside
+the model's range and 0.3 dB under its pooled figure, so most of that floor
+is the solver's error at 2e-3. What remains at 2e-4 (the handover charge,
+which moves with the bit at each handover, doc/failures.rst 3.13, and the
+DAC's inter-symbol interference) is smaller than a 4096-clock record can
+resolve, and neither is in the model.
 
-(*) First-cut nulling amplifier. The largest low-passed error is 377 uV at
+(*) First-cut nulling amplifier. (+) Circuit with the 40 uA precharge followers, before the Rz change. The largest low-passed error is 377 uV at
 1557 us in the -6 dBFS run and 330 uV at 366.8 us in the -12 dBFS run, both at
 2e-3, against 753 uV in the first run. A run at 2e-3 takes about 50 minutes of CPU time.
+
+4. Modulator on the extracted core
+==================================
+
+`make modulator_drawn` runs the modulator bench at tt and -0.45, 0 and
++0.45 V on the extracted osota (mote_nuller_drawn), with the other blocks as
+schematics. CI runs the same bench on osota's schematic copy. The run was made
+on the circuit with Rz at 70.6 kohm, and its figures are listed in the
+following table beside those of the sign-off run on the schematic copy.
+
+================  ===========  ==================  ==================
+figure            vin          extracted core      schematic copy
+================  ===========  ==================  ==================
+ones_density      -0.45 V      0.24997             0.24998
+ones_density      0 V          0.50005             0.49995
+ones_density      +0.45 V      0.74810             0.74998
+power             0 V          2.2727 mW           2.2715 mW
+startup           +0.45 V      0.492 us            0.450 us
+int2 peak swing   +0.45 V      230 mV              245 mV
+kick_uv           -0.45 V      32.4 uV             9.2 uV
+kick_uv           0 V          20.3 uV             8.1 uV
+kick_uv           +0.45 V      7.8 uV              15.1 uV
+================  ===========  ==================  ==================
+
+The densities and power agree within one decision in 512 clocks and 0.1%.
+The handover kick reads up to 32.4 uV on the extracted core against the 4 uV
+of handover_kick, so the row's figure on the schematic copy understates it.
+That points at the extracted wiring and junctions on the summing and
+nulling input nets, which the schematic copy's estimated loads leave out. The three runs took about 28 minutes of wall time side by
+side, beside other simulations.
+

@@ -177,10 +177,8 @@ on the extracted core, at 471.4 uV. The planted circuit fault
 rin_length_transposed (two digits of the positive input resistor's length
 transposed, so that side's Rin is 18% high) moves the model's Rin, which the
 passives deck reads on that side, further than it moves the transistors,
-which average both sides. It is caught by agreement: a scratch
-`signoff sim signoff/mote_nuller.toml agreement --corner tt --at vin=0.45` on
-the patched copy read a transistor density of 0.73044 against the model's
-0.71289, a gap of 0.01755. The planted logic fault
+which average both sides. It is caught by agreement, which reads 0.02147 at ff_hot and
++0.45 V, with six of its nine runs over 0.01. The planted logic fault
 decimator_short_register (the third integrator a bit short) is caught by
 decimator_bench with 70 differing words. The model's sndr is the model's
 figure with every block taken from its testbench at the corner, osota
@@ -208,9 +206,9 @@ recorded in doc/sweeps.rst. Over 100 mismatch samples at tt on the schematic
 the offset is 4.21 uV worst (mean 1.45 uV, sigma 1.03 uV), and
 offset_modulator 15.3 uV worst. On a coherent sine at reltol 2e-3 the
 transistor modulator, before Rz was raised, gives 67.4 dB of SNDR at -6 dBFS
-against 73.4 dB for the ideal loop with the same coefficients, and 66.9 dB at
--12 dBFS (an earlier circuit) against 68.8 dB. At reltol 2e-4 the
--12 dBFS record gives 69.8 dB, so the 2e-3 figures carry about 3 dB of solver
+against 73.4 dB for the ideal loop with the same coefficients, and 71.5 dB at
+reltol 2e-4, and 66.9 dB at -12 dBFS (an earlier circuit) against 68.8 dB. At reltol 2e-4 the
+-12 dBFS record gives 69.8 dB, so the 2e-3 figures carry 3 to 4 dB of solver
 error and the linearity is not yet shown converged.
 
 ## 3. Commands
@@ -269,18 +267,23 @@ All are rounded.
 | gating           | schematic | about 95 s     | 8                        |
 | subpath_pulse    | extracted | about 8.7 min  | 3                        |
 | modulator        | schematic | about 7.7 min  | 5                        |
+| model            | extracted | about 6 min    | 3                        |
+| agreement        | both      | about 13 min   | 9, and 9 for the fault   |
 | decimator_sim    | none      | about 1 s      | 1                        |
 | decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
-`bash .ci/run` on a clean clone of the commit that gave the modulator runs
-30 minutes, with an empty HOME, took 54.0 minutes of wall time and 368 CPU
-minutes on 8 cores and exited with code
-0, SIGNOFF PASS for osota and SIGNOFF OPEN for the whole modulator. That is over the
-30 minutes that CI aims at: the extracted core makes the offset,
-offset_injected, subpath_pulse and drift runs 2 to 5 times longer, and the
-agreement row runs the whole modulator nine times.
+`bash .ci/run` on a clean clone of the commit that returned the nulling
+input pair to W = 32, L = 1, with an empty HOME, took 114.9 minutes of wall
+time on 8 cores and exited with code 0, SIGNOFF PASS for osota and
+SIGNOFF OPEN for the whole modulator. The machine also carried make plots,
+one make sine run and make modulator_drawn during that run, so the figure
+runs high. The modulator's rows took 62.9 minutes and its three planted
+faults 48.4 minutes, because signoff gives each fault two cores and
+rin_length_transposed reruns agreement's nine whole-modulator runs. This is
+far over the 30 minutes that CI aims at. The extracted core also makes the
+offset, offset_injected, subpath_pulse and drift runs 2 to 5 times longer.
 
 ## 5. Open items
 
@@ -299,13 +302,14 @@ reason and best figure, and CI prints that list. These are listed below.
   was not kept (doc/failures.rst, 3.13).
 - The sub-path corrects about +/-12 mV at ss_cold against the +/-20 mV of the
   plan (correction_range).
-- The sine figures are not shown converged: -12 dBFS moves by 2.9 dB between
-  reltol 2e-3 and 2e-4 (sine_convergence). On the same -6 dBFS record the
-  transistors give 67.4 dB and the model 69.7 to 74.4 dB over 8 noise seeds,
-  with an in-band error floor that the model lacks (doc/sweeps.rst,
-  section 3).
+- The sine figures are not shown converged: -6 dBFS gives 67.4 dB at reltol
+  2e-3 and 71.5 dB at 2e-4, and -12 dBFS moves by 2.9 dB between them
+  (sine_convergence). On the same -6 dBFS record the model gives 69.7 to
+  74.4 dB over 8 noise seeds (doc/sweeps.rst, section 3).
 - The modulator and gating benches run on osota's schematic copy
-  (modulator_extracted).
+  (modulator_extracted). make modulator_drawn runs the modulator bench on
+  the extracted core at tt. It agrees on density and power, and reads the
+  handover kick at up to 32.4 uV (doc/sweeps.rst, section 4).
 
 The datasheet, doc/datasheet.rst, carries the same figures as the tables of
 section 2, with each row's margin and source. Design failures met while
