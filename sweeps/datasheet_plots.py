@@ -5,7 +5,6 @@
 
 import argparse
 import concurrent.futures
-import importlib.util
 import os
 import pathlib
 import re
@@ -18,10 +17,13 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 import continuous  # noqa: E402
 import spectrum  # noqa: E402
+import agreement as agreement_bench  # noqa: E402
+import model as model_bench  # noqa: E402
 
 CONFIG     = "signoff/mote_nuller.toml"
 RUNS       = pathlib.Path("build/plots")
@@ -40,17 +42,6 @@ INPUTS     = ("-0.6", "-0.45", "-0.3", "-0.15", "0", "0.15", "0.3", "0.45", "0.6
 GRID       = np.linspace(-0.75, 0.75, 301)
 
 NAMES      = ("loop_gain", "model_spectrum", "density")
-
-
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_bench("model")
-agreement_bench = load_bench("agreement")
 
 
 class PlotError(RuntimeError):

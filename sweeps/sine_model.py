@@ -58,7 +58,7 @@ def model_bits(parameters, level, signal_bin, count, settle):
 
 
 def band_spectrum(bits, osr):
-    """In-band power spectrum in dB against the tone's three bins."""
+    """Hann-windowed power spectrum of the record, DC to the band edge."""
     power = spectrum.power_spectrum(np.asarray(bits, dtype=float))
     band = bits.size // (2 * osr)
     return power[:band + 1]
