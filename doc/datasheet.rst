@@ -30,7 +30,7 @@ The bitstream feeds a sinc3 decimator that divides by 64, written in
 synthesisable SystemVerilog, which the stock OpenROAD flow routes on
 sky130hd.
 
-The main features are listed below.
+The main features are listed below, with the figures of run S (section 5).
 
 - Input offset 9.34 uV worst at the OTA and 27.5 uV worst at the modulator
   input, extracted, over three corners and 8 mismatch samples a corner.
@@ -286,7 +286,8 @@ best 73.55 dB at tt (doc/failures.rst, 1.10). Of these only the larger Rz is
 carried into the transistors, and the row stays on the pending list.
 
 The model's spectrum at -6 dBFS at tt is drawn below, with the ideal loop in
-grey.
+grey. This plot and the next come from make plots on the circuit of run S,
+and their figures are recorded in doc/plots/datasheet_plots.txt.
 
 .. image:: plots/model_spectrum.png
 

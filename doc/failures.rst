@@ -123,8 +123,9 @@ Each entry gives what failed, its cause and the fix.
    the transistors.
 
    The first try is carried in, as Rz of 1.3 times the fitted 54.3 kohm
-   (70.6 kohm). A scan of the factor in the model with the block figures of
-   the clean-clone run gave the worst corner below.
+   (70.6 kohm). A scan of the factor in the model, with the block figures
+   that the model bench printed in the clean-clone sign-off of 73b5961 and
+   the base records only, gave the figures below (dB).
 
    ======  ========  ========  ========
    factor  tt        ss_cold   ff_hot
@@ -136,11 +137,13 @@ Each entry gives what failed, its cause and the fix.
    1.3     72.78     71.39     70.90
    ======  ========  ========  ========
 
-   With the new Rz in the schematics, the model bench at ff_hot gives
-   70.82 dB (scratch `signoff sim signoff/mote_nuller.toml model --corner
-   ff_hot`), the second integrator's peak swing in the modulator bench at
-   ff_hot and +0.45 V falls from 525 mV to 365 mV, and int2_pm rises from
-   62.1 to 62.9 deg. The row stays short of 74 dB and on the pending list.
+   Scratch `signoff sim` runs with the new Rz and the smaller nulling pair
+   of 3.13 gave 70.82 dB from the model bench at ff_hot, a second-integrator
+   peak swing of 365 mV (from 525 mV) in the modulator bench at ff_hot and
+   +0.45 V, and int2_pm of 62.9 deg (from 62.1). With the pair back at its
+   first size, the sign-off of 4ea1948 gives 72.65, 71.29 and 70.78 dB at
+   tt, ss_cold and ff_hot, 394 mV and 62.9 deg. The row stays short of 74 dB
+   and on the pending list.
 
 1.11 Modulator run past its time-out under load
    With the model and agreement benches added, a whole-modulator run at tt

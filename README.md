@@ -269,6 +269,10 @@ All are rounded.
 | modulator        | schematic | about 7.7 min  | 5                        |
 | model            | extracted | about 6 min    | 3                        |
 | agreement        | both      | about 13 min   | 9, and 9 for the fault   |
+
+The model row is the model bench's own model_cpu_s in the sign-off of
+4ea1948 (354 s at tt). The agreement row was not timed; it is estimated as
+one modulator run plus the block benches that the model reads.
 | decimator_sim    | none      | about 1 s      | 1                        |
 | decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
 
