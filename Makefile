@@ -2,8 +2,12 @@
 # Makefile    build, simulate and sign off mote-nuller
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
+# Every Python step runs in the virtual environment that .ci/setup makes, and
+# signoff's command benches find its python3 first on PATH.
+VENV    := $(CURDIR)/build/venv
+PYTHON  := $(VENV)/bin/python
 PYTHON_EXE ?= $(PYTHON)
+export PATH := $(VENV)/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
@@ -15,11 +19,14 @@ CONFIG  := signoff/mote_nuller.toml
 setup:
 	bash .ci/setup
 
+$(VENV)/ready:
+	bash .ci/setup
+
 # ---- Main job -----------------------------------------------------------------
 modulator: setup
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at vin=0.45
 
-coefficients:
+coefficients: | $(VENV)/ready
 	$(PYTHON) model/coefficients.py model/loop.toml
 
 # ---- Long runs outside CI -------------------------------------------------------
@@ -37,7 +44,7 @@ sine: setup
 	done; done
 
 # The -6 dBFS record at 2e-3 against the model, with the parameters of make plots
-sine_model:
+sine_model: | $(VENV)/ready
 	$(PYTHON) sweeps/sine_model.py build/sweeps/sine_-6_2e-3 build/plots/model --plot doc/plots/sine_model.png
 
 mismatch: setup
@@ -70,34 +77,34 @@ plots: setup
 # cbp*), which a layout has no counterpart for.
 DRAWN   := osota ota_main null_amp az_switch phase_drv pre_buf
 
-layout:
+layout: | $(VENV)/ready
 	$(PYTHON_EXE) layout/osota.py --out build/layout
 	@mkdir -p build/layout/lvs
 	@for cell in $(DRAWN); do sed '/^cw/d; /^cbp/d' spice/$$cell.spice > build/layout/lvs/$$cell.spice; done
 
 # ---- Decimator ----------------------------------------------------------------
 # Both commands also run inside the sign-off of signoff/mote_nuller.toml.
-decimator:
+decimator: | $(VENV)/ready
 	$(PYTHON) tb/run_decimator_sim.py
 
-decimator_flow:
+decimator_flow: | $(VENV)/ready
 	$(PYTHON) flow/run_flow.py
 
-decimator_cases:
+decimator_cases: | $(VENV)/ready
 	$(PYTHON) tests/cases/make_decimator_cases.py
 
 # ---- Generated netlists -------------------------------------------------------
-injected:
+injected: | $(VENV)/ready
 	$(PYTHON) benches/make_injected.py
 
 # ---- Tests --------------------------------------------------------------------
-pytest:
+pytest: | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core first, so that the last line is the whole modulator's verdict
 SIGNED  := signoff/osota.toml signoff/mote_nuller.toml
 
-signoff:
+signoff: | $(VENV)/ready
 	@set -e; for config in $(SIGNED) $(filter-out %.limits.toml $(SIGNED),$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config; \
 	done
