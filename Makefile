@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine sine_model mismatch crossings modulator_drawn plots clean
+        sine sine_model mismatch crossings modulator_drawn model_pair plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -35,6 +35,11 @@ sine: setup
 	  $(SIGNOFF) sim $(SWEEPS) sine --corner tt --at level_dbfs=$$level --at rtol=$$rtol \
 	    --out build/sweeps/sine_$${level}_$$rtol; \
 	done; done
+
+# The model bench at tt, then its figures again with every clock in sub-steps
+model_pair:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweeps/model_tt
+	$(PYTHON) sweeps/model_pair.py build/sweeps/model_tt
 
 # The -6 dBFS record at 2e-3 against the model, with the parameters of make plots
 sine_model:

@@ -10,14 +10,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
+# One BLAS thread, because the run is given one core and its matrices are small
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import blocks  # noqa: E402
 import continuous  # noqa: E402
-
-# The transistor bench averages DOUT over 512 clocks after 64 clocks of
-# start-up (25 us to 225 us), and the model counts the same window from rest.
-SETTLE_CLOCKS = 64
-DENSITY_CLOCKS = 512
-
 
 def input_level(environment):
     word = environment.get("SIGNOFF_VIN")
@@ -39,7 +36,7 @@ def main():
         transistors = signoff.simulate("modulator", "benches/modulator.sp", ("ones_density",))["ones_density"]
         found = blocks.measure(signoff)
         parameters = blocks.parameters(found)
-        density, record = continuous.density(parameters, vin, SETTLE_CLOCKS, DENSITY_CLOCKS)
+        density, record = continuous.density(parameters, vin, blocks.SETTLE_CLOCKS, blocks.DENSITY_CLOCKS)
     except (OSError, blocks.BenchError, ValueError) as error:
         sys.exit(f"agreement: {error}")
 

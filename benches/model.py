@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import pathlib
 import resource
 import sys
@@ -11,6 +12,9 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+
+# One BLAS thread, because the run is given one core and its matrices are small
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import blocks  # noqa: E402
 import coefficients  # noqa: E402
@@ -34,6 +38,9 @@ RECORDS = {
     "length": (262144, [603 + 12 * k for k in range(TONES)]),
 }
 SPREAD_LIMIT_DB = 0.3
+
+# DC input of the ones-density row, in the transistor bench's window
+DENSITY_VIN = 0.45
 
 # Each error term alone, on the designed loop with ideal blocks
 TERMS = [
@@ -76,8 +83,20 @@ def spread(figures):
 
 def cpu_seconds():
     """CPU time of this process and of the simulations it ran."""
+    return time.process_time() + simulation_seconds()
+
+
+def simulation_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
+    return children.ru_utime + children.ru_stime
+
+
+COSTS = {}
+
+
+def simulation_cost(name, _):
+    """CPU time of each block testbench, the passives deck counted with the first."""
+    COSTS[name] = simulation_seconds() - sum(COSTS.values())
 
 
 # ---- Model runs ---------------------------------------------------------------------
@@ -99,7 +118,7 @@ def records(parameters):
 def main():
     try:
         signoff = blocks.Signoff()
-        found = blocks.measure(signoff)
+        found = blocks.measure(signoff, simulation_cost)
         real = blocks.parameters(found)
     except (OSError, blocks.BenchError, ValueError) as error:
         sys.exit(f"model: {error}")
@@ -112,6 +131,10 @@ def main():
     print(f"model_c = {real.c:.5f}")
     print(f"model_g = {real.g:.6f}")
     print(f"model_delay_t = {real.delay:.5f}")
+
+    # ---- Ones-density at +0.45 V ----
+    density, _ = continuous.density(real, DENSITY_VIN, blocks.SETTLE_CLOCKS, blocks.DENSITY_CLOCKS)
+    print(f"ones_density_0p45 = {density:.5f}")
 
     # ---- Ideal loop and each term ----
     design = designed_loop()
@@ -134,6 +157,9 @@ def main():
         print(f"model records {name}: -6 dBFS sine, Hann window, {len(bins)} records of {count} clocks, "
               f"tones at bins {bins[0]} to {bins[-1]}")
     print(f"model_cpu_s = {cpu_seconds():.1f}")
+    print(f"model_simulation_cpu_s = {simulation_seconds():.1f}")
+    for name, seconds in COSTS.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     if moved >= SPREAD_LIMIT_DB:
         sys.exit(f"model: the records spread by {moved:.2f} dB, so none is long enough")
     _, lowest = worst(figures)

@@ -179,3 +179,110 @@ That points at the extracted wiring and junctions on the summing and
 nulling input nets, which the schematic copy's estimated loads leave out. The three runs took about 28 minutes of wall time side by
 side, beside other simulations.
 
+
+5. Model run time
+=================
+
+The model bench (`signoff sim signoff/mote_nuller.toml model --corner tt`)
+simulates the passives deck and five block testbenches, then runs the loop
+model on 16 records of 2^17 clocks for the ideal loop and each of the eight
+loss terms, and on the three record sets of the whole model. Its loop is now
+carried from clock to clock by the exact propagator of each span (clock to
+DAC edge, DAC edge to the next clock), which is how the comparator sees it.
+The outputs at the 16 sub-step instants of each clock are filled in
+afterwards from the stored states, for the peak figures and for the clamp.
+From the first clock on which an output would pass the clamp, that clock is
+run again sub-step by sub-step with the clamp applied, and the propagation
+starts afresh after it. The result is therefore the sub-step loop itself,
+and tests/test_continuous.py compares the two on records where the clamp
+holds both outputs at 0.3 V and 0.5 V.
+
+The CPU time of each part of one model bench run at tt is listed in the
+following table. The old figure is the model_cpu_s of the bench at commit
+0f30872, run in a copy of that commit with --out build/scratch/model_old. The
+new figures come from the run with --out build/scratch/model_clean, which
+prints the CPU time of each testbench. Both ran beside other simulations.
+
+===========================  ===============  ===============
+part                         old code         new code
+===========================  ===============  ===============
+passives deck and ota_ac     not printed      17.6 s
+int2_ac                      not printed      0.7 s
+comparator                   not printed      73.7 s
+offset                       not printed      95.6 s
+noise                        not printed      24.2 s
+loop model and spectra       about 190 s      23.0 s
+whole bench (model_cpu_s)    380.1 s          234.7 s
+===========================  ===============  ===============
+
+The old loop's share is the old total less the 190 s that the same decks took
+in the new runs. Without the comparator and offset benches the bench costs
+65.4 s (model_clean) or 55.5 s (the patched copy below), under the 1.5 CPU
+minutes aimed at once those decks are short.
+
+The loop change was checked by a recorded pair on the same parameters.
+`python3 sweeps/model_pair.py build/scratch/model_new` reads the block
+figures that the model bench printed at tt (--out build/scratch/model_new)
+and computes every figure twice, with span propagators and with every clock
+in sub-steps, which is the loop of commit 0f30872. `make model_pair` runs
+both steps. The two give the same bits on every record, as the following
+table shows.
+
+====================  ============  ============  ===========
+figure                spans         sub-steps     difference
+====================  ============  ============  ===========
+ideal_sqnr_db         72.40346      72.40346      0
+loss_passives_db      -0.74418      -0.74418      0
+loss_delay_db         -0.26681      -0.26681      0
+loss_ota1_db          0.47646       0.47646       0
+loss_ota2_db          0.56850       0.56850       0
+loss_comparator_db    0.00000       0.00000       0
+loss_offset_db        0.05967       0.05967       0
+loss_noise_db         0.20421       0.20421       0
+loss_swing_db         0.00000       0.00000       0
+sndr_base_db          72.68655      72.68655      0
+sndr_tones_db         72.69662      72.69662      0
+sndr_length_db        72.63423      72.63423      0
+sndr_db               72.63423      72.63423      0
+peak_x1_side_v        0.22474       0.22474       -1.4e-16
+peak_x2_side_v        0.21463       0.21463       7.6e-15
+density at -0.45 V    0.25000       0.25000       0
+density at 0 V        0.50000       0.50000       0
+density at +0.45 V    0.75000       0.75000       0
+====================  ============  ============  ===========
+
+The densities are those of the agreement bench's window (64 settle clocks,
+512 counted). The loop took 24.4 s of CPU time by spans and 247.5 s by
+sub-steps in this pair.
+
+The bench itself moved by more than the loop does, because it now reads
+each passive on both sides. At tt the sides are equal, but the DAC's two
+ends differ by 18 ohm (100045 and 100063 ohm with DOUT high), and the six
+printed digits of each end give Rdac 1e-5 away from the old single figure of
+100055 ohm. That moves the bits, and with them the record
+sets by their own scatter, as the following table shows for the old bench
+(model_old) and the new (model_new).
+
+====================  ==========  ==========
+figure                old bench   new bench
+====================  ==========  ==========
+ideal_sqnr_db         72.40       72.40
+every loss term       unchanged   unchanged
+sndr_base_db          72.69       72.69
+sndr_tones_db         72.76       72.70
+sndr_length_db        72.65       72.63
+sndr_spread_db        0.11        0.06
+sndr_db               72.65       72.63
+====================  ==========  ==========
+
+The span loop on the old bench's parameters (its printed figures with the
+single Rdac) gives 72.68655, 72.75503 and 72.64715 dB for the three record
+sets, the old bench's figures, so the move of sndr_tones_db comes from Rdac
+and not from the loop. sndr_db moved by 0.02 dB and no loss term moved.
+
+The planted fault dac_length_transposed was checked in a copy of the work
+tree with the patch applied (`signoff sim signoff/mote_nuller.toml model
+--corner tt --out build/scratch/model_fault`). The passives deck read Rdac at
+117585 and 117606 ohm, the model's ones-density at +0.45 V was 0.79297, and
+model_ones_density failed there. Without the patch (model_clean) the same
+figure is 0.75000 and the row is met. Other corners were not run.

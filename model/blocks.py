@@ -45,6 +45,13 @@ BLOCKS = {
 SWING_DIFF_V = 1.2
 
 
+# Density window of the transistor modulator bench: DOUT is averaged over 512
+# clocks after 64 clocks of start-up (25 us to 225 us), and the model counts
+# the same window from rest.
+SETTLE_CLOCKS = 64
+DENSITY_CLOCKS = 512
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -182,44 +189,54 @@ def instance_sizes(text, names):
     return sizes
 
 
-PASSIVES = ("xrinp", "xr2p", "xrzp", "xrrap", "xrrbp", "xrrcp", "xci1p", "xci2p")
+PASSIVES = ("xrinp", "xrinn", "xr2p", "xr2n", "xrzp", "xrzn", "xrrap", "xrrbp", "xrrcp", "xrran", "xrrbn", "xrrcn",
+            "xci1p", "xci1n", "xci2p", "xci2n")
 
 
 def passives_deck(header_path, netlist_path, sizes):
-    """A deck that measures the loop's resistors, T-network, capacitors and
-    DAC at the corner, each about VCM as in the modulator."""
+    """A deck that measures the loop's resistors, T-networks, capacitors and
+    DAC on both sides at the corner, each about VCM as in the modulator."""
 
     def resistor(name, a, b):
         model, w, l = sizes[name]
-        return f"{name} {a} {b} 0 {model} w={w} l={l}"
+        return f"{name}_{a} {a} {b} 0 {model} w={w} l={l}"
 
     def capacitor(name, a, b):
         model, w, l = sizes[name]
         return f"{name} {a} {b} {model} w={w} l={l}"
 
-    return "\n".join([
+    lines = [
         "passives: loop resistors, capacitors and DAC of the modulator",
         f".include {header_path}",
         f".include {netlist_path}",
         "vcm   vcm  0  0.9",
         "vtop  top  0  0.95",
-        "* one resistor each, 50 mV across, the far end held at VCM",
-        "vrin  rin_b  vcm  0",
-        resistor("xrinp", "top", "rin_b"),
-        "vr2   r2_b   vcm  0",
-        resistor("xr2p", "top", "r2_b"),
-        "vrz   rz_b   vcm  0",
-        resistor("xrzp", "top", "rz_b"),
-        "* T-network: current into the held summing node",
-        "vtn   tn_b   vcm  0",
-        resistor("xrrap", "top", "tn_mid"),
-        resistor("xrrbp", "tn_mid", "tn_b"),
-        resistor("xrrcp", "tn_mid", "vcm"),
-        "* capacitors from the AC current at 100 kHz",
-        "vci1  ci1_t  0  dc 0.9 ac 1",
-        capacitor("xci1p", "ci1_t", "vcm"),
-        "vci2  ci2_t  0  dc 0.9 ac 1",
-        capacitor("xci2p", "ci2_t", "vcm"),
+    ]
+    for side in "pn":
+        lines += [
+            f"* side {side}: one resistor each, 50 mV across, the far end held at VCM",
+            f"vrin{side}  rin{side}_b  vcm  0",
+            resistor(f"xrin{side}", "top", f"rin{side}_b"),
+            f"vr2{side}   r2{side}_b   vcm  0",
+            resistor(f"xr2{side}", "top", f"r2{side}_b"),
+            f"vrz{side}   rz{side}_b   vcm  0",
+            resistor(f"xrz{side}", "top", f"rz{side}_b"),
+            f"* side {side}: T-network from its OTA end into the held summing node, and back",
+            f"vtn{side}   tn{side}_b   vcm  0",
+            resistor(f"xrra{side}", "top", f"tn{side}_m"),
+            resistor(f"xrrb{side}", f"tn{side}_m", f"tn{side}_b"),
+            resistor(f"xrrc{side}", f"tn{side}_m", "vcm"),
+            f"vtr{side}   tr{side}_b   0    0.95",
+            resistor(f"xrrb{side}", f"tr{side}_b", f"tr{side}_m"),
+            resistor(f"xrra{side}", f"tr{side}_m", "vcm"),
+            resistor(f"xrrc{side}", f"tr{side}_m", "vcm"),
+            f"* side {side}: capacitors from the AC current at 100 kHz",
+            f"vci1{side}  ci1{side}_t  0  dc 0.9 ac 1",
+            capacitor(f"xci1{side}", f"ci1{side}_t", "vcm"),
+            f"vci2{side}  ci2{side}_t  0  dc 0.9 ac 1",
+            capacitor(f"xci2{side}", f"ci2{side}_t", "vcm"),
+        ]
+    lines += [
         "* DAC with DOUT high, both outputs held at VCM",
         "vdd   vdd  0  {vdd}",
         "vrp   vrefp  0  1.35",
@@ -232,27 +249,33 @@ def passives_deck(header_path, netlist_path, sizes):
         ".control",
         "set num_threads=1",
         "op",
-        "let rin_ohm = 0.05 / i(vrin)",
-        "let r2_ohm = 0.05 / i(vr2)",
-        "let rz_ohm = 0.05 / i(vrz)",
-        "let rres_ohm = 0.05 / i(vtn)",
-        "let rdac_ohm = 0.9 / abs(i(vop) - i(von))",
-        "echo \"rin_ohm = $&rin_ohm\"",
-        "echo \"r2_ohm = $&r2_ohm\"",
-        "echo \"rz_ohm = $&rz_ohm\"",
-        "echo \"rres_ohm = $&rres_ohm\"",
-        "echo \"rdac_ohm = $&rdac_ohm\"",
-        "ac lin 1 100k 100k",
-        "let ci1_f = abs(imag(i(vci1))) / (2 * pi * 100e3)",
-        "let ci2_f = abs(imag(i(vci2))) / (2 * pi * 100e3)",
-        "echo \"ci1_f = $&ci1_f\"",
-        "echo \"ci2_f = $&ci2_f\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    for side in "pn":
+        lines += [
+            f"let rin{side}_ohm = 0.05 / i(vrin{side})",
+            f"let r2{side}_ohm = 0.05 / i(vr2{side})",
+            f"let rz{side}_ohm = 0.05 / i(vrz{side})",
+            f"let rres{side}_ohm = 0.05 / i(vtn{side})",
+            f"let rtee{side}_ohm = -0.05 / i(vtr{side})",
+        ]
+    lines += [
+        "let rdacp_ohm = 0.45 / abs(i(vop))",
+        "let rdacn_ohm = 0.45 / abs(i(von))",
+    ]
+    lines += [f'echo "{name} = $&{name}"' for name in PASSIVE_FIGURES if name.endswith("_ohm")]
+    lines += ["ac lin 1 100k 100k"]
+    for name in PASSIVE_FIGURES:
+        if name.endswith("_f"):
+            source = "vci" + name[2:4]
+            lines += [f"let {name} = abs(imag(i({source}))) / (2 * pi * 100e3)", f'echo "{name} = $&{name}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-PASSIVE_FIGURES = ("rin_ohm", "rdac_ohm", "r2_ohm", "rz_ohm", "rres_ohm", "ci1_f", "ci2_f")
+# Figures by instance side. The DAC's OUTP end (rdacp) and the T-network's p
+# arms (rresp, rteep) land on the summing node sn, and their n twins on sp.
+PASSIVE_FIGURES = ("rinp_ohm", "rinn_ohm", "rdacp_ohm", "rdacn_ohm", "r2p_ohm", "r2n_ohm", "rzp_ohm", "rzn_ohm",
+                   "rresp_ohm", "rresn_ohm", "rteep_ohm", "rteen_ohm", "ci1p_f", "ci1n_f", "ci2p_f", "ci2n_f")
 
 
 # ---- Parameters -----------------------------------------------------------------------
@@ -295,21 +318,31 @@ def measure(signoff, report=None):
 
 def parameters(found):
     """Model parameters at the corner from BlockFigures."""
-    return continuous.from_passives(**model_errors(found))
+    positive, negative = halves(found.passives)
+    return continuous.from_sides(positive, negative, **model_errors(found))
+
+
+def halves(passives):
+    """The passives on each half's summing nodes: sp and tp, then sn and tn."""
+    for name in PASSIVE_FIGURES:
+        if not passives[name] > 0:
+            raise BenchError(f"passives gave {name} = {passives[name]}, which is not positive")
+    found = []
+    for side, other in ("pn", "np"):
+        found.append(dict(rin=passives[f"rin{side}_ohm"], rdac=passives[f"rdac{other}_ohm"],
+                          rres=passives[f"rres{other}_ohm"], rtee=passives[f"rtee{other}_ohm"],
+                          ci1=passives[f"ci1{side}_f"], r2=passives[f"r2{side}_ohm"],
+                          ci2=passives[f"ci2{side}_f"], rz=passives[f"rz{side}_ohm"]))
+    return found
 
 
 def model_errors(found):
-    """Keyword arguments of continuous.from_passives from BlockFigures."""
-    p, b = found.passives, found.blocks
-    for name in ("rin_ohm", "rdac_ohm", "r2_ohm", "rz_ohm", "rres_ohm", "ci1_f", "ci2_f"):
-        if not p[name] > 0:
-            raise BenchError(f"passives gave {name} = {p[name]}, which is not positive")
+    """Delay and circuit errors, as keyword arguments of continuous.from_sides, from BlockFigures."""
+    b = found.blocks
     for block, name in (("ota_ac", "ugf_mhz"), ("int2_ac", "gbw_mhz"), ("comparator", "t_fixed_1uv_ns")):
         if not b[block][name] > 0:
             raise BenchError(f"{block} gave {name} = {b[block][name]}, which is not positive")
     return dict(
-        rin=p["rin_ohm"], rdac=p["rdac_ohm"], ci1=p["ci1_f"], r2=p["r2_ohm"], ci2=p["ci2_f"],
-        rz=p["rz_ohm"], rres=p["rres_ohm"],
         delay_s=b["comparator"]["t_fixed_1uv_ns"] * 1e-9,
         gbw1=b["ota_ac"]["ugf_mhz"] * 1e6,
         gain1=10 ** (b["ota_ac"]["a1_db"] / 20.0),

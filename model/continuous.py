@@ -42,6 +42,7 @@ import spectrum  # noqa: E402
 SUBSTEPS = 16
 INFINITE = math.inf
 STAND_IN_GBW = 1e12
+BLOCK_CLOCKS = 1024
 
 
 # ---- Parameters -------------------------------------------------------------------
@@ -107,6 +108,60 @@ def from_passives(rin, rdac, ci1, r2, ci2, rz, rres, delay_s, period=390.625e-9,
                       **errors)
 
 
+def weighted(period, sources, capacitors, nodes):
+    """Differential coefficient T/(R C) of a fully differential integrator
+    whose two halves differ.
+
+    The OTA holds its summing nodes equal but leaves their common mode to the
+    network. Let Gp and Gn be every conductance on each summing node, and
+    Rp, Rn the resistors of one source on them. KCL at both nodes, for
+    s Ci << G, gives
+
+        coefficient = T (Gn/Rp + Gp/Rn) / (Cp Gn + Cn Gp)
+
+    so each half is weighted by the other's node conductance. With Rin and Ci
+    alone this is 2T/(Rp Cp + Rn Cn), and both halves equal give T/(R C).
+    sources, capacitors and nodes are (p, n) pairs in ohm, farad and siemens.
+    """
+    (rp, rn), (cp, cn), (gp, gn) = sources, capacitors, nodes
+    return period * (gn / rp + gp / rn) / (cp * gn + cn * gp)
+
+
+def proportional(r2, ci2, rz):
+    """Proportional path c = Rz/R2 of the second integrator from both halves.
+
+    Each half's feedback admittance Y = s Ci2/(1 + s Rz Ci2) in the two-node
+    transfer H = (Gp Yn + Gn Yp + 2 Gp Gn)/(Yp Gn + Yn Gp + 2 Yp Yn), expanded
+    at low frequency as b/(s T) + c, gives
+
+        c = 1 + 2 Gp Gn (Rzp Cp^2 Gn + Rzn Cn^2 Gp - 2 Cp Cn) / (Cp Gn + Cn Gp)^2
+
+    with G = 1/R2, which is Rz/R2 for equal halves.
+    """
+    (gp, gn), (cp, cn), (rzp, rzn) = (1.0 / r2[0], 1.0 / r2[1]), ci2, rz
+    return 1.0 + 2.0 * gp * gn * (rzp * cp ** 2 * gn + rzn * cn ** 2 * gp - 2.0 * cp * cn) / (cp * gn + cn * gp) ** 2
+
+
+def from_sides(positive, negative, delay_s, period=390.625e-9, **errors):
+    """Parameters from both halves of the loop, each a dict in ohm and farad
+    keyed by what sits on that half's summing nodes: rin, rdac, rres and
+    rtee (the T-network's transresistance, and its resistance seen from the
+    summing node), ci1, r2, ci2 and rz."""
+    halves = (positive, negative)
+
+    def pair(name):
+        return tuple(half[name] for half in halves)
+
+    first = tuple(1.0 / half["rin"] + 1.0 / half["rdac"] + 1.0 / half["rtee"] for half in halves)
+    second = tuple(1.0 / half["r2"] for half in halves)
+    return Parameters(a=weighted(period, pair("rin"), pair("ci1"), first),
+                      a_dac=weighted(period, pair("rdac"), pair("ci1"), first),
+                      g=weighted(period, pair("rres"), pair("ci1"), first),
+                      b=weighted(period, pair("r2"), pair("ci2"), second),
+                      c=proportional(pair("r2"), pair("ci2"), pair("rz")),
+                      delay=delay_s / period, period=period, **errors)
+
+
 # ---- State equations --------------------------------------------------------------
 
 def state_matrix(p):
@@ -162,6 +217,104 @@ def spans(p, substeps=SUBSTEPS):
     return out
 
 
+# ---- Propagation ------------------------------------------------------------------
+
+class Propagation:
+    """The loop's propagators over a whole clock and to each sub-step instant.
+
+    Between the clock and the DAC edge, and between the DAC edge and the next
+    clock, the loop is linear with a held drive, so a clock maps the states
+    (q1, x1, q2, x2), the previous bit and the new bit onto the next states
+    exactly. The clamp is the only nonlinearity, and it is handled by
+    stepped_clock().
+    """
+
+    def __init__(self, p, substeps=SUBSTEPS):
+        self.gain = p.a
+        self.ratio = p.dac_gain / p.a
+        self.vref = p.vref
+        self.threshold = p.comparator_offset
+        self.limit = p.swing
+        self.plan = spans(p, substeps)
+
+        # powers of each sub-step, one a sub-step instant
+        self.instants = []
+        for early, pieces, phi, gamma in self.plan:
+            phis, gammas = [phi], [gamma]
+            for _ in range(pieces - 1):
+                phis.append(phi @ phis[-1])
+                gammas.append(phi @ gammas[-1] + gamma)
+            self.instants.append((early, np.array(phis), np.array(gammas)))
+
+        # whole clock: drive of the input, the previous bit and the new bit
+        whole = np.eye(4)
+        gains = np.zeros((4, 3))
+        for early, phis, gammas in self.instants:
+            whole = phis[-1] @ whole
+            gains = phis[-1] @ gains
+            gains[:, 0] += gammas[-1]
+            gains[:, 1 if early else 2] += gammas[-1]
+        scale = -self.gain * self.ratio * self.vref
+        self.matrix = np.hstack([whole, scale * gains[:, 1:]])
+        self.input_gain = self.gain * gains[:, 0]
+
+    def clocks(self, state, previous, levels):
+        """States and bits over the clocks of levels (one row a clock).
+
+        Row i of the answer holds the states at clock i, the bit before it
+        and the bit it takes; the last row holds the states after the last
+        clock and its bit.
+        """
+        count, records = levels.shape
+        rows = np.empty((count + 1, 6, records))
+        rows[0, :4] = state
+        rows[0, 4] = previous
+        drive = self.input_gain[None, :, None] * levels[:, None, :]
+        threshold = self.threshold
+        for index in range(count):
+            row, after = rows[index], rows[index + 1]
+            row[5] = np.where(row[3] + threshold >= 0.0, 1.0, -1.0)
+            np.matmul(self.matrix, row, out=after[:4])
+            after[:4] += drive[index]
+            after[4] = row[5]
+        rows[count, 5] = rows[count, 4]
+        return rows
+
+    def outputs(self, rows, levels):
+        """Both OTA outputs at every sub-step instant of the clocks in rows.
+
+        The answer is indexed (instant, output, clock, record).
+        """
+        count, records = levels.shape
+        state = rows[:count, :4]
+        found = []
+        for early, phis, gammas in self.instants:
+            bit = rows[:count, 4 if early else 5]
+            drive = self.gain * (levels - self.ratio * bit * self.vref)
+            flat = state.transpose(1, 0, 2).reshape(4, -1)
+            moved = (phis[:, 1::2].reshape(-1, 4) @ flat).reshape(len(phis), 2, count, records)
+            moved += gammas[:, 1::2, None, None] * drive[None, None]
+            found.append(moved)
+            state = (phis[-1] @ flat).reshape(4, count, records) + gammas[-1][:, None, None] * drive[None]
+            state = state.transpose(1, 0, 2)
+        return np.concatenate(found)
+
+    def stepped_clock(self, state, previous, level, peaks):
+        """One clock sub-step by sub-step, each output clamped after every
+        sub-step. Returns the states after it and its bit."""
+        state = state.copy()
+        bit = np.where(state[3] + self.threshold >= 0.0, 1.0, -1.0)
+        for early, pieces, phi, gamma in self.plan:
+            drive = self.gain * (level - self.ratio * (previous if early else bit) * self.vref)
+            push = np.outer(gamma, drive)
+            for _ in range(pieces):
+                state = phi @ state + push
+                outputs = state[1::2]
+                np.clip(outputs, -self.limit, self.limit, out=outputs)
+                np.maximum(peaks, np.abs(outputs), out=peaks)
+        return state, bit
+
+
 # ---- Noise ------------------------------------------------------------------------
 
 def noise_sigma(p):
@@ -193,11 +346,16 @@ class Record:
     state: np.ndarray             # (q1, x1, q2, x2) of each record at the end
 
 
-def run(p, vin, substeps=SUBSTEPS):
+def run(p, vin, substeps=SUBSTEPS, stepped=False):
     """Bits for inputs held over each period, in volts differential.
 
     vin is one record, or several of equal length as rows. The records run
-    side by side on the same loop, each with its own noise.
+    side by side on the same loop, each with its own noise. Blocks of clocks
+    are carried by Propagation.clocks(), and the outputs at the sub-step
+    instants are then filled in for the peaks. From the first clock on which
+    an output passes the clamp, that clock is run again sub-step by sub-step
+    and the block starts afresh after it. With stepped=True every clock is
+    run sub-step by sub-step.
     """
     vin = np.asarray(vin, dtype=float)
     single = vin.ndim == 1
@@ -206,29 +364,35 @@ def run(p, vin, substeps=SUBSTEPS):
         raise ValueError("input must be finite records of equal length")
     records, count = vin.shape
     level = (vin + p.input_offset + input_noise(p, vin.shape)).T.copy()
-    plan = spans(p, substeps)
-    a, ratio, vref, vcmp = p.a, p.dac_gain / p.a, p.vref, p.comparator_offset
-    limit = p.swing
-    clamped = not math.isinf(limit)
+    loop = Propagation(p, substeps)
 
     state = np.zeros((4, records))
-    outputs = state[1::2]
-    peaks = np.zeros((2, records))
     previous = np.ones(records)
+    peaks = np.zeros((2, records))
     bits = np.empty((count, records))
-    for index in range(count):
-        bit = np.where(state[3] + vcmp >= 0.0, 1.0, -1.0)
-        bits[index] = bit
-        for early, pieces, phi, gamma in plan:
-            drive = a * (level[index] - ratio * (previous if early else bit) * vref)
-            push = np.outer(gamma, drive)
-            for _ in range(pieces):
-                state = phi @ state + push
-                outputs = state[1::2]
-                if clamped:
-                    np.clip(outputs, -limit, limit, out=outputs)
-                np.maximum(peaks, np.abs(outputs), out=peaks)
-        previous = bit
+    index, size = 0, BLOCK_CLOCKS
+    while index < count:
+        if not stepped:
+            stop = min(count, index + size)
+            rows = loop.clocks(state, previous, level[index:stop])
+            outputs = np.abs(loop.outputs(rows, level[index:stop]))
+            passed = np.flatnonzero((outputs > loop.limit).any(axis=(0, 1, 3)))
+            kept = stop - index if passed.size == 0 else int(passed[0])
+            if kept:
+                np.maximum(peaks, outputs[:, :, :kept].max(axis=(0, 2)), out=peaks)
+                bits[index:index + kept] = rows[:kept, 5]
+            state, previous = rows[kept, :4], rows[kept, 4]
+            index += kept
+            if passed.size == 0:
+                size = min(2 * size, BLOCK_CLOCKS)
+                continue
+            size = 1
+
+        # clock with the clamp acting
+        state, previous = loop.stepped_clock(state, previous, level[index], peaks)
+        bits[index] = previous
+        index += 1
+
     bits = bits.T
     return Record(bits[0] if single else bits, float(peaks[0].max()), float(peaks[1].max()),
                   state[:, 0] if single else state.T)
@@ -240,7 +404,7 @@ def sine(p, level_dbfs, signal_bin, count):
     return coefficients.sine_input(p.vref * 10 ** (level_dbfs / 20.0), signal_bin, count)
 
 
-def sndr(p, bins, count, osr=64, level_dbfs=-6.0, substeps=SUBSTEPS):
+def sndr(p, bins, count, osr=64, level_dbfs=-6.0, substeps=SUBSTEPS, stepped=False):
     """SNDR in dB over coherent sines at the given bins, one record each.
 
     Each record is analysed with a Hann window by spectrum.py, and the
@@ -251,7 +415,7 @@ def sndr(p, bins, count, osr=64, level_dbfs=-6.0, substeps=SUBSTEPS):
     if not bins:
         raise ValueError("no tone to run")
     inputs = np.array([sine(p, level_dbfs, signal_bin, count) for signal_bin in bins])
-    record = run(p, inputs, substeps)
+    record = run(p, inputs, substeps, stepped)
     each = [spectrum.analyse(row, signal_bin, osr)["sndr_db"] for row, signal_bin in zip(record.bits, bins)]
     return mean_db(each), each, record
 
@@ -264,9 +428,9 @@ def mean_db(figures):
     return float(-10.0 * np.log10(np.mean(10.0 ** (-figures / 10.0))))
 
 
-def density(p, vin, settle, count, substeps=SUBSTEPS):
+def density(p, vin, settle, count, substeps=SUBSTEPS, stepped=False):
     """Ones-density of a DC input over count clocks after settle clocks."""
     if settle < 0 or count < 1:
         raise ValueError("the window needs settle >= 0 and count >= 1")
-    record = run(p, np.full(settle + count, float(vin)), substeps)
+    record = run(p, np.full(settle + count, float(vin)), substeps, stepped)
     return coefficients.ones_density(record.bits[settle:]), record

@@ -22,7 +22,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import continuous  # noqa: E402
 import spectrum  # noqa: E402
-import agreement as agreement_bench  # noqa: E402
 import model as model_bench  # noqa: E402
 
 CONFIG     = "signoff/mote_nuller.toml"
@@ -283,7 +282,7 @@ def model_spectrum(plt):
 # ---- Ones-density ------------------------------------------------------------------------
 
 def model_density(parameters, vin):
-    value, _ = continuous.density(parameters, vin, agreement_bench.SETTLE_CLOCKS, agreement_bench.DENSITY_CLOCKS)
+    value, _ = continuous.density(parameters, vin, blocks.SETTLE_CLOCKS, blocks.DENSITY_CLOCKS)
     return value
 
 

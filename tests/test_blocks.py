@@ -133,9 +133,12 @@ def test_loop_passives_are_read_from_the_modulator():
 
 
 def figures_at(**changes):
+    half = {"rin": 100e3, "rdac": 100.1e3, "r2": 100e3, "rz": 54.3e3, "rres": 13.0e6, "rtee": 1.08e6}
+    passives = {f"{name}{side}_ohm": value for name, value in half.items() for side in "pn"}
+    passives.update({f"{name}{side}_f": value for name, value in (("ci1", 13.0e-12), ("ci2", 11.2e-12))
+                     for side in "pn"})
     found = blocks.BlockFigures(
-        {"rin_ohm": 100e3, "rdac_ohm": 100.1e3, "r2_ohm": 100e3, "rz_ohm": 54.3e3, "rres_ohm": 13.0e6,
-         "ci1_f": 13.0e-12, "ci2_f": 11.2e-12},
+        passives,
         {"ota_ac": {"ugf_mhz": 22.0, "a1_db": 80.0}, "int2_ac": {"gbw_mhz": 33.0, "a_db": 60.0},
          "comparator": {"vos_mv": 1.0, "t_fixed_1uv_ns": 20.0}, "offset": {"vos_mod_uv": 5.0},
          "noise": {"vn_uvrms": 16.0}})
@@ -161,7 +164,7 @@ def test_figures_become_model_parameters_in_si_units():
     assert parameters.swing == blocks.SWING_DIFF_V
 
 
-@pytest.mark.parametrize("change", [{"passives__ci1_f": 0.0}, {"passives__rres_ohm": -1.0},
+@pytest.mark.parametrize("change", [{"passives__ci1n_f": 0.0}, {"passives__rresp_ohm": -1.0},
                                     {"ota_ac__ugf_mhz": 0.0}, {"comparator__t_fixed_1uv_ns": -1.0}])
 def test_impossible_figures_fail(change):
     with pytest.raises(blocks.BenchError):
@@ -171,7 +174,7 @@ def test_impossible_figures_fail(change):
 def test_figure_lines_name_their_block():
     lines = figures_at().lines()
     assert "ota_ac_ugf_mhz = 22" in lines
-    assert "passives_ci1_f = 1.3e-11" in lines
+    assert "passives_ci1p_f = 1.3e-11" in lines
 
 
 # ---- Printed block figures --------------------------------------------------------
@@ -191,11 +194,11 @@ def test_printed_figures_read_back():
 
 def test_printed_figures_keep_the_last_value():
     lines = printed_figures().lines()
-    text = "\n".join(["passives_rin_ohm = 5"] + lines)
-    assert blocks.BlockFigures.parse(text).passives["rin_ohm"] == 1000.0
+    text = "\n".join(["passives_rinp_ohm = 5"] + lines)
+    assert blocks.BlockFigures.parse(text).passives["rinp_ohm"] == 1000.0
 
 
-@pytest.mark.parametrize("drop", ["passives_rdac_ohm", "int2_ac_gbw_mhz", "noise_vn_uvrms"])
+@pytest.mark.parametrize("drop", ["passives_rdacn_ohm", "int2_ac_gbw_mhz", "noise_vn_uvrms"])
 def test_printed_figures_missing_one_fail(drop):
     lines = [line for line in printed_figures().lines() if not line.startswith(drop + " ")]
     with pytest.raises(blocks.BenchError, match=drop):

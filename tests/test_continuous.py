@@ -107,6 +107,85 @@ def test_passives_map_to_the_designed_coefficients():
     assert parameters.delay == pytest.approx(0.0512)
 
 
+HALF = {"rin": 100e3, "rdac": 100e3, "rres": 13.0e6, "rtee": 1.08e6, "ci1": 13.0e-12, "r2": 100e3,
+        "ci2": 11.2e-12, "rz": 70.6e3}
+
+
+def two_nodes(sources, feedback, conductances, s):
+    """Differential output of two summing nodes held equal, with their common
+    mode left free, for source currents into each, feedback admittances to
+    the opposite outputs and node conductances."""
+    (ip, in_), (yp, yn), (gp, gn) = sources, feedback, conductances
+    matrix = np.array([[yp + gp, yp / 2], [yn + gn, -yn / 2]], dtype=complex)
+    return np.linalg.solve(matrix, np.array([ip, in_], dtype=complex))[1]
+
+
+def halves(**changes):
+    positive, negative = dict(HALF), dict(HALF)
+    for key, value in changes.items():
+        name, side = key[:-2], key[-1]
+        (positive if side == "p" else negative)[name] = value
+    return positive, negative
+
+
+def test_equal_halves_give_the_passives_coefficients():
+    positive, negative = halves()
+    both = ct.from_sides(positive, negative, delay_s=20e-9)
+    one = ct.from_passives(rin=100e3, rdac=100e3, ci1=13.0e-12, r2=100e3, ci2=11.2e-12, rz=70.6e3, rres=13.0e6,
+                           delay_s=20e-9)
+    for name in ("a", "dac_gain", "b", "c", "g", "delay"):
+        assert getattr(both, name) == pytest.approx(getattr(one, name), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, larger", [("rin", 117.5e3), ("ci1", 15.0e-12), ("rdac", 117.5e3), ("r2", 117.5e3),
+                                          ("ci2", 13.0e-12), ("rz", 85.0e3)])
+def test_unequal_halves_give_one_coefficient_in_either_order(name, larger):
+    first = ct.from_sides(*halves(**{f"{name}_p": larger}), delay_s=20e-9)
+    second = ct.from_sides(*halves(**{f"{name}_n": larger}), delay_s=20e-9)
+    for field in ("a", "dac_gain", "b", "c", "g"):
+        assert getattr(first, field) == pytest.approx(getattr(second, field), rel=1e-12)
+
+
+@pytest.mark.parametrize("changes", [{"rin_p": 117.5e3}, {"rin_n": 117.5e3, "ci1_p": 15e-12},
+                                     {"rdac_p": 90e3, "rtee_n": 0.5e6}])
+def test_first_integrator_follows_both_summing_nodes(changes):
+    positive, negative = halves(**changes)
+    parameters = ct.from_sides(positive, negative, delay_s=20e-9)
+    conductances = [1 / half["rin"] + 1 / half["rdac"] + 1 / half["rtee"] for half in (positive, negative)]
+    s = 2j * math.pi * 1.0
+    feedback = (s * positive["ci1"], s * negative["ci1"])
+    for field, name in (("a", "rin"), ("dac_gain", "rdac"), ("g", "rres")):
+        output = two_nodes((0.5 / positive[name], -0.5 / negative[name]), feedback, conductances, s)
+        assert getattr(parameters, field) == pytest.approx((s * PERIOD * output).real, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"r2_p": 117.5e3}, {"ci2_n": 13e-12, "rz_p": 85e3}, {"rz_n": 60e3}])
+def test_second_integrator_follows_both_summing_nodes(changes):
+    positive, negative = halves(**changes)
+    parameters = ct.from_sides(positive, negative, delay_s=20e-9)
+    conductances = [1 / half["r2"] for half in (positive, negative)]
+    s = 2j * math.pi * 1.0
+    feedback = [s * half["ci2"] / (1 + s * half["rz"] * half["ci2"]) for half in (positive, negative)]
+    output = two_nodes((0.5 * conductances[0], -0.5 * conductances[1]), feedback, conductances, s)
+    assert parameters.b == pytest.approx((s * PERIOD * output).real, rel=1e-6)
+    assert parameters.c == pytest.approx((output - parameters.b / (s * PERIOD)).real, rel=1e-4)
+
+
+def test_one_long_input_resistor_moves_the_density_as_both_nodes_do():
+    # At DC both summing nodes balance at one common voltage, which gives m
+    positive, negative = halves(rin_p=117.5e3, rres_p=1e18, rres_n=1e18)
+    parameters = ct.from_sides(positive, negative, delay_s=20e-9)
+    vin = 0.45
+    rows, right = [], []
+    for half, sign in ((positive, 1.0), (negative, -1.0)):
+        total = 1 / half["rin"] + 1 / half["rdac"] + 1 / half["rtee"]
+        rows.append([sign * 0.45 / half["rdac"], total])
+        right.append(sign * vin / 2 / half["rin"])
+    mean_bit, _ = np.linalg.solve(np.array(rows), np.array(right))
+    assert parameters.a / parameters.dac_gain * vin / parameters.vref == pytest.approx(mean_bit, rel=1e-12)
+    assert (1 + mean_bit) / 2 == pytest.approx(0.731, abs=5e-4)
+
+
 # ---- Errors at the loop's input ------------------------------------------------------
 
 @pytest.mark.parametrize("vin, offset, expected", [(0.45, 0.0, 0.75), (-0.45, 0.0, 0.25), (0.0, 0.09, 0.55),
@@ -146,6 +225,21 @@ def test_noise_costs_what_it_adds_in_band():
 
 
 # ---- Clamp ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("swing", [math.inf, 0.3, 0.5])
+def test_spans_give_the_bits_and_peaks_of_sub_steps(swing):
+    parameters = ct.ideal(designed()).with_(gbw1=22e6, gain1=1e4, gbw2=33e6, gain2=1e3, delay=0.06,
+                                           comparator_offset=1e-3, noise_rms=16e-6, swing=swing)
+    inputs = np.array([co.sine_input(amplitude, 7, 6000) for amplitude in (0.45, 0.8)])
+    fast = ct.run(parameters, inputs)
+    stepped = ct.run(parameters, inputs, stepped=True)
+    assert np.array_equal(fast.bits, stepped.bits)
+    assert fast.peak1 == pytest.approx(stepped.peak1, rel=1e-12)
+    assert fast.peak2 == pytest.approx(stepped.peak2, rel=1e-12)
+    assert fast.state == pytest.approx(stepped.state, rel=1e-9, abs=1e-12)
+    if swing < 1.0:
+        assert stepped.peak1 == swing and stepped.peak2 == swing
+
 
 def test_clamp_holds_both_outputs():
     parameters = ct.ideal(designed()).with_(gbw1=22e6, gain1=1e8, gbw2=33e6, gain2=2e3)

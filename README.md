@@ -29,10 +29,13 @@ model/continuous.py simulates the loop from its state equations: both
 integrators with the finite gain-bandwidth and DC gain of their OTAs, the
 resonator, the NRZ DAC with its delay, the comparator's offset, the residual
 input offset, the input-referred thermal noise and a swing clamp on each
-integrator. The model bench takes every parameter from the block testbenches
-at the same corner and prints the SNDR at -6 dBFS with the loss that each
-term costs. With ideal blocks it reproduces the sampled loop of
-model/coefficients.py bit for bit.
+integrator. It carries the loop from clock to clock with the exact
+propagator of each span, and runs a clock in sub-steps only where an output
+would pass its clamp. The model bench takes every parameter from the block
+testbenches at the same corner, with each loop passive and the DAC measured
+on both sides, and prints the SNDR at -6 dBFS with the loss that each term
+costs and the ones-density at +0.45 V DC. With ideal blocks it reproduces the
+sampled loop of model/coefficients.py bit for bit.
 
 The offset-stabilized OTA (osota) is drawn by one klayout.db script,
 layout/osota.py, in rows of devices facing routing channels. The input pairs
@@ -170,15 +173,17 @@ the following table.
 | subpath_settle            | <= 4 periods | 2.5 periods     | ss_cold                              | subpath_pulse   | extracted | met     |
 | retiming_conflict         | <= 50 ns     | 0 ns            | tt, +0.45 V                          | modulator       | schematic | met     |
 | handover_kick             | <= 4 uV      | 15.1 uV         | tt, +0.45 V                          | modulator       | schematic | pending |
+| model_ones_density        | 0.73 to 0.77 | 0.75000         | tt only, +0.45 V                     | model           | extracted | met     |
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped, drawn into the layout as well) is caught by offset_injected_modulator
 on the extracted core, at 471.4 uV. The planted circuit fault
-rin_length_transposed (two digits of the positive input resistor's length
-transposed, so that side's Rin is 18% high) moves the model's Rin, which the
-passives deck reads on that side, further than it moves the transistors,
-which average both sides. It is caught by agreement, which reads 0.02147 at ff_hot and
-+0.45 V, with six of its nine runs over 0.01. The planted logic fault
+dac_length_transposed (two digits of both DAC resistors' lengths transposed,
+so that Rdac is 17.5% high) moves the ones-density that the loop's DC balance
+gives. It is caught by model_ones_density, which reads 0.79297 at tt
+(`signoff sim` of the model bench on a patched copy, not yet in a sign-off
+run). The transistors would move alike, so ones_density would miss it too.
+The planted logic fault
 decimator_short_register (the third integrator a bit short) is caught by
 decimator_bench with 70 differing words. The model's sndr is the model's
 figure with every block taken from its testbench at the corner, osota
@@ -267,12 +272,14 @@ All are rounded.
 | gating           | schematic | about 95 s     | 8                        |
 | subpath_pulse    | extracted | about 8.7 min  | 3                        |
 | modulator        | schematic | about 7.7 min  | 5                        |
-| model            | extracted | about 6 min    | 3                        |
-| agreement        | both      | about 13 min   | 9, and 9 for the fault   |
+| model            | extracted | about 3.5 min  | 3, and 3 for the fault   |
+| agreement        | both      | about 11 min   | 9                        |
 
-The model row is the model bench's own model_cpu_s in the sign-off of
-4ea1948 (354 s at tt). The agreement row was not timed; it is estimated as
-one modulator run plus the block benches that the model reads.
+The model row is the model bench's own model_cpu_s at tt (doc/sweeps.rst,
+section 5), of which the comparator and offset benches that it runs take
+about 2.5 minutes and its own loop about 20 s. The agreement row was not
+timed; it is estimated as one modulator run plus the block benches that the
+model reads.
 | decimator_sim    | none      | about 1 s      | 1                        |
 | decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
 
@@ -284,8 +291,8 @@ time on 8 cores and exited with code 0, SIGNOFF PASS for osota and
 SIGNOFF OPEN for the whole modulator. The machine also carried make plots,
 one make sine run and make modulator_drawn during that run, so the figure
 runs high. The modulator's rows took 62.9 minutes and its three planted
-faults 48.4 minutes, because signoff gives each fault two cores and
-rin_length_transposed reruns agreement's nine whole-modulator runs. This is
+faults 48.4 minutes, because signoff gives each fault two cores and the
+fault of that time reran agreement's nine whole-modulator runs. This is
 far over the 30 minutes that CI aims at. The extracted core also makes the
 offset, offset_injected, subpath_pulse and drift runs 2 to 5 times longer.
 
