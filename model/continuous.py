@@ -246,7 +246,7 @@ class Propagation:
                 gammas.append(phi @ gammas[-1] + gamma)
             self.instants.append((early, np.array(phis), np.array(gammas)))
 
-        # whole clock: drive of the input, the previous bit and the new bit
+        # whole clock, driven by the input, the previous bit and the new bit
         whole = np.eye(4)
         gains = np.zeros((4, 3))
         for early, phis, gammas in self.instants:

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -130,6 +131,27 @@ def test_loop_passives_are_read_from_the_modulator():
     assert sizes["xci1p"] == ("sky130_fd_pr__cap_mim_m3_1", "80.55", "80.55")
     with pytest.raises(blocks.BenchError, match="xmissing"):
         blocks.instance_sizes(blocks.MODULATOR.read_text(), ("xrinp", "xmissing"))
+
+
+def test_passives_deck_measures_both_sides():
+    sizes = blocks.instance_sizes(blocks.MODULATOR.read_text(), blocks.PASSIVES)
+    deck = blocks.passives_deck("header.spice", "netlist.spice", sizes)
+    for name in blocks.PASSIVES:
+        assert re.search(rf"(?m)^{name}(_\w+)? ", deck), name
+    for name in blocks.PASSIVE_FIGURES:
+        assert f'echo "{name} = $&{name}"' in deck
+
+
+def test_dac_and_tee_ends_land_on_the_opposite_half():
+    passives = {name: 1.0 + index for index, name in enumerate(blocks.PASSIVE_FIGURES)}
+    positive, negative = blocks.halves(passives)
+    for half, side, other in ((positive, "p", "n"), (negative, "n", "p")):
+        assert half["rin"] == passives[f"rin{side}_ohm"]
+        assert half["ci1"] == passives[f"ci1{side}_f"]
+        assert half["rz"] == passives[f"rz{side}_ohm"]
+        assert half["rdac"] == passives[f"rdac{other}_ohm"]
+        assert half["rres"] == passives[f"rres{other}_ohm"]
+        assert half["rtee"] == passives[f"rtee{other}_ohm"]
 
 
 def figures_at(**changes):
