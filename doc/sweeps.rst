@@ -280,9 +280,39 @@ single Rdac) gives 72.68655, 72.75503 and 72.64715 dB for the three record
 sets, the old bench's figures, so the move of sndr_tones_db comes from Rdac
 and not from the loop. sndr_db moved by 0.02 dB and no loss term moved.
 
+The same holds at the other corners, where the bench was run once more
+(--out build/scratch/model_clean_ss_cold and model_clean_ff_hot). Their
+printed figures were also put through the old single-sided reading, with one
+Rdac from both ends' mean conductance cut to six digits and every other
+passive from the P side, and run through the span loop. The two readings are
+compared in the following table.
+
+====================  ==========  ==========  ==========  ==========
+figure                ss_cold     ss_cold     ff_hot      ff_hot
+                      one side    both sides  one side    both sides
+====================  ==========  ==========  ==========  ==========
+a_dac change          4.5e-6                  1.9e-8
+loss_passives_db      1.29        1.10        1.04        1.05
+sndr_base_db          71.37       71.37       70.78       70.83
+sndr_tones_db         71.49       71.49       70.95       70.96
+sndr_length_db        71.35       71.33       70.80       70.85
+sndr_db               71.35       71.33       70.78       70.83
+ones_density_0p45                 0.75000                 0.75000
+====================  ==========  ==========  ==========  ==========
+
+The loss terms run without noise, so a change of a_dac in the sixth digit or
+below moves them by the scatter of their bit patterns, up to 0.19 dB here,
+and sndr_db moved by 0.02 dB and 0.05 dB. This scatter is as large as the
+0.05 dB allowed, so the loop itself is judged by the pair on equal
+parameters above, where nothing moved.
+
 The planted fault dac_length_transposed was checked in a copy of the work
 tree with the patch applied (`signoff sim signoff/mote_nuller.toml model
 --corner tt --out build/scratch/model_fault`). The passives deck read Rdac at
 117585 and 117606 ohm, the model's ones-density at +0.45 V was 0.79297, and
 model_ones_density failed there. Without the patch (model_clean) the same
-figure is 0.75000 and the row is met. Other corners were not run.
+figure is 0.75000 and the row is met. At ff_hot the patched copy
+(model_fault_ff_hot) printed 0.79297 as well and the row failed. At ss_cold
+(model_fault_ss_cold) it printed 0.79297, but the bench then stopped on its
+spread check, with sndr_base_db at 71.64 dB and sndr_tones_db at 72.87 dB, and
+its exit code left every row of the bench without a figure there.
