@@ -218,15 +218,17 @@ whole bench (model_cpu_s)    380.1 s          234.7 s
 The old loop's share is the old total less the 190 s that the same decks took
 in the new runs. Without the comparator and offset benches the bench costs
 65.4 s (model_clean) or 55.5 s (the patched copy below), under the 1.5 CPU
-minutes aimed at once those decks are short.
+minutes aimed at once those decks are short. At ss_cold the same sum is
+94.2 s (model_clean_ss_cold, run beside a second model run), of which the
+passives deck and the extracted ota_ac take 42.8 s.
 
 The loop change was checked by a recorded pair on the same parameters.
 `python3 sweeps/model_pair.py build/scratch/model_new` reads the block
 figures that the model bench printed at tt (--out build/scratch/model_new)
 and computes every figure twice, with span propagators and with every clock
 in sub-steps, which is the loop of commit 0f30872. `make model_pair` runs
-both steps. The two give the same bits on every record, as the following
-table shows.
+both steps. Every figure came out exactly equal, as the following table
+shows.
 
 ====================  ============  ============  ===========
 figure                spans         sub-steps     difference
