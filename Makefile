@@ -44,7 +44,7 @@ sine: setup
 	done; done
 
 # The model bench at tt, then its figures again with every clock in sub-steps
-model_pair:
+model_pair: | $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sweeps/model_tt
 	$(PYTHON) sweeps/model_pair.py build/sweeps/model_tt
 
