@@ -11,11 +11,15 @@ drift: osota offset at -20 C and 85 C
 * reads zero. 4 mV in series with the main and nulling pairs, the budget's
 * Vos1 and Vos2, stands in for a mismatch draw.
 .param vos_main=4m vos_null=4m
-.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
-.param nsettle=5
+
+* Three settle periods and 200 ns steps, as in the offset bench, moved the
+* drift by under 0.001 uV/C against five periods at 20 ns (mote-nuller long
+* runs, section 5).
+.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
+.param nsettle=3
 .param tfirst={3.5*tclk-tgap}
 .param tavg={11.5*tclk+nsettle*tper} tstop={tavg+2*tper}
-.csparam tstep={tstep} tavg={tavg} tstop={tstop}
+.csparam tstep={tstep} tmax={tmax} tavg={tavg} tstop={tstop}
 
 * The default reltol leaves about 1 mV of error at the outputs, which is
 * 10 uV at the input, so the tolerance is tightened.
@@ -68,7 +72,7 @@ save outp outn
 * The deck carries no .temp, so both temperatures are set here and share
 * one mismatch draw.
 option temp=-20
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vod = v(outp)-v(outn)
 meas tran vout_cold avg vod from=$&tavg to=$&tstop
 let vos_cold = vout_cold/101
@@ -77,7 +81,7 @@ set vos_cold_value = "$&vos_cold"
 * ---- Hot ----------------------------------------------------------------------
 
 option temp=85
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vod = v(outp)-v(outn)
 meas tran vout_hot avg vod from=$&tavg to=$&tstop
 let vos_hot  = vout_hot/101
@@ -91,6 +95,7 @@ let vos_hot_uv  = vos_hot*1e6
 echo "uv_per_c = $&uv_per_c"
 echo "vos_cold_uv = $&vos_cold_uv"
 echo "vos_hot_uv = $&vos_hot_uv"
+rusage all
 .endc
 
 .end
