@@ -6,6 +6,8 @@ comparator: decision time, fixed delay, current and offset
 .param vdd    = 1.8
 .param period = 390.625n
 .param tfirst = 50n
+.csparam tcoarse = {tfirst + 8.5 * period}
+.csparam tfine = {tfirst + 18.5 * period}
 
 * Gear integration, because trapezoidal ringing on the small latch nodes
 * flipped an earlier retiming flip-flop at a clock edge now and then.
@@ -26,15 +28,18 @@ rclk  clks  clk   1k
 * ---- Differential input -------------------------------------------------------
 
 * Cycle k decides at tfirst + k T and its input changes on the falling clock
-* edge before it. The first run ramps the input from -4 mV to +4 mV over 80
-* cycles. The second run works about the threshold found by the first. Each
+* edge before it. The ramp holds -10 mV for the first cycle and then rises by
+* VRATE a cycle from VSTART. The offset runs use it twice, first at 1 mV a
+* cycle from -4 mV and then at 0.1 mV a cycle over the bracket that the first
+* found. The timing run works about the threshold found by the ramps. Each
 * small input follows a large one of the other sign, so that it moves Q, and
-* the last cycle makes sure that every measure of the second run finds an edge.
+* the last cycle makes sure that every measure of the timing run finds an edge.
 .param tc = {tfirst - period/2}
-vramp vramp 0     pwl(
-+ 0                    -10m
-+ {tc+1*period}        -10m  {tc+1*period+1n}    -4m
-+ {tc+81*period+1n}    4m )
+vlead vlead 0     pwl(0 1  {tc+1*period} 1  {tc+1*period+1n} 0)
+vcount vcount 0   pwl(0 0  {tc+1*period+1n} 0  {tc+81*period+1n} 80)
+vstart vstart 0   dc -4m
+vrate vrate 0     dc 1m
+bramp vramp 0     v = -10m * v(vlead) + (1 - v(vlead)) * (v(vstart) + v(vrate) * v(vcount))
 
 voff  voff  0     dc 0
 vstep vstep voff  pwl(
@@ -58,7 +63,8 @@ rinn  inns  inn   1k
 
 * Breakpoints every 0.1 ns for 3 ns after each rising clock edge keep the
 * steps short while the latch regenerates. Longer steps stall a nearly
-* balanced latch and move the ramp's threshold by some 0.4 mV.
+* balanced latch and move the ramp's threshold by some 0.4 mV. Between the
+* windows the ramps let the step grow to 10 ns.
 vgrid grid  0     pwl(
 + 0n 0  0.1n 0  0.2n 0  0.3n 0  0.4n 0  0.5n 0  0.6n 0  0.7n 0
 + 0.8n 0  0.9n 0  1n 0  1.1n 0  1.2n 0  1.3n 0  1.4n 0  1.5n 0
@@ -84,41 +90,71 @@ xdac  q qb vrefp vrefn outp outn vdda vss dac
 .control
 save v(clk) v(q) v(xcmp.qs) v(xcmp.qsb) i(vddc) v(vddc)
 
-* ---- Offset from the ramp -----------------------------------------------------
+* ---- Offset from the ramps ----------------------------------------------------
 
-tran 1n 32u
+* The coarse ramp's cycle k decides at -4 mV + (k - 0.5) mV, so the threshold
+* lies between the inputs of the cycle that first sets Q and the one before.
+tran 1n $&tcoarse 0 10n
 
 meas tran vsup avg v(vddc) from=10n to=40n
 let vh = vsup / 2
 let per = 390.625e-9
 meas tran tclk0 when v(clk)=$&vh rise=1
-
-* The ramp moves 0.1 mV a cycle, so the threshold lies within 0.1 mV below
-* the input of the first cycle that sets Q.
 let tr0 = tclk0 + 0.5 * per
-let tramp = 80 * per
 let tq = 1
 meas tran tq when v(q)=$&vh rise=1 td=$&tr0
-if tq > tr0 + tramp
+let kc = 9
+if tq < tr0 + 8 * per
+  let kc = floor((tq - tclk0) / per)
+end
+
+* The fine ramp lies on the grid of an 80-cycle ramp from -4 mV to +4 mV at
+* 0.1 mV a cycle, whose cycle k decides at -4 mV + (k - 0.5) 0.1 mV. Its 18
+* cycles reach 0.35 mV past the bracket on either side, so the cycles before
+* the threshold see the same slow ramp as the long one.
+let kfirst = max(1, 10 * kc - 18)
+let vstart_fine = -4e-3 + 0.1e-3 * (kfirst - 1)
+set vh_text = "$&vh"
+set tclk0_text = "$&tclk0"
+set kfirst_text = "$&kfirst"
+alter vstart dc = $&vstart_fine
+alter vrate dc = 0.1m
+tran 1n $&tfine 0 10n
+
+let vh = $vh_text
+let per = 390.625e-9
+let tclk0 = $tclk0_text
+let kfirst = $kfirst_text
+let tr0 = tclk0 + 0.5 * per
+let tq = 1
+meas tran tq when v(q)=$&vh rise=1 td=$&tr0
+let j = floor((tq - tclk0) / per)
+let k = kfirst + j - 1
+if tq > tr0 + 18 * per or k > 80
+  if kfirst + 17 < 80
+    echo "comparator: threshold above the fine ramp"
+    quit 1
+  end
   echo "comparator: offset outside the ramp"
   quit 1
 end
-let tdecide = tclk0 + floor((tq - tclk0) / per) * per
-let vth = -4e-3 + 8e-3 * (tdecide - tr0) / tramp - 0.05e-3
+if j < 2 and kfirst > 1
+  echo "comparator: threshold below the fine ramp"
+  quit 1
+end
+
+* The threshold lies within 0.1 mV below the input of cycle k.
+let vth = -4e-3 + 0.1e-3 * (k - 0.5) - 0.05e-3
 let vos_mv = floor(abs(vth) * 1e6 + 0.5) / 1e3
 
 let ts = tclk0 + 2 * per
-let te = tclk0 + 78 * per
+let te = tclk0 + 18 * per
 meas tran iavg avg i(vddc) from=$&ts to=$&te
 let i_avg_ua = -iavg * 1e6
 
 * ---- Decisions about the threshold --------------------------------------------
 
-* Hold the step to 50 ps. With longer steps the trapezoidal rule stalls the
-* regeneration of a metastable latch and the 1 uV decision comes out far late.
 * Scalars are carried as variables, because the new run opens a new plot.
-set vh_text = "$&vh"
-set tclk0_text = "$&tclk0"
 set vth_text = "$&vth"
 set vos_text = "$&vos_mv"
 set iavg_text = "$&i_avg_ua"
@@ -128,8 +164,10 @@ alter voff dc = $vth_text
 * A 1 uV input leaves under 10 uV between the latch inputs, below the node
 * tolerance at the default reltol, where the latch then repeats its last
 * decision. The timing run is solved to 1e-6.
+* Outside the 0.1 ns grid the step may grow to 1 ns. Against a 50 ps limit
+* this moves no time by more than 0.01 ns (mote-nuller long runs, section 5).
 option reltol=1e-6 vntol=1e-9
-tran 10p 3.25u 0 50p
+tran 10p 3.25u 0 1n
 
 let vh = $vh_text
 let per = 390.625e-9
@@ -194,6 +232,7 @@ echo "t_fixed_1uv_ns = $&t_fixed_1uv_ns"
 echo "tau_ns = $&tau_ns"
 echo "i_avg_ua = $iavg_text"
 echo "vos_mv = $vos_text"
+rusage all
 .endc
 
 .end

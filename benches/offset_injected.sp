@@ -7,11 +7,14 @@ offset_injected: osota residual with 10 mV in series with each input pair
 
 .param vdd=1.8 vcm=0.9
 .param vos_main=0.01 vos_null=0.01
-.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
-.param nsettle=5
+* The hold nodes settle within three auto-zero periods, and steps of up to
+* 200 ns move the two-period mean by under 0.1 uV against 20 ns steps
+* (mote-nuller long runs, section 5).
+.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
+.param nsettle=3
 .param tfirst={3.5*tclk-tgap}
 .param tavg={11.5*tclk+nsettle*tper} tstop={tavg+2*tper}
-.csparam tstep={tstep} tavg={tavg} tstop={tstop}
+.csparam tstep={tstep} tmax={tmax} tavg={tavg} tstop={tstop}
 
 * The default reltol leaves about 1 mV of error at the outputs, which is
 * 10 uV at the input, so the tolerance is tightened.
@@ -58,7 +61,7 @@ cload   outp   outn   3p
 
 .control
 save outp outn inp inn vkp#branch vkn#branch
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vod  = v(outp)-v(outn)
 let vid  = v(inp)-v(inn)
 let ikd  = i(vkp)-i(vkn)
@@ -79,6 +82,7 @@ echo "vos_uv = $&vos_uv"
 echo "vx_uv = $&vx_uv"
 echo "ikick_na = $&ikick_na"
 echo "vos_mod_uv = $&vos_mod_uv"
+rusage all
 .endc
 
 .end
