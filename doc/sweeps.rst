@@ -179,3 +179,205 @@ That points at the extracted wiring and junctions on the summing and
 nulling input nets, which the schematic copy's estimated loads leave out. The three runs took about 28 minutes of wall time side by
 side, beside other simulations.
 
+
+5. Bench run times
+==================
+
+The comparator, offset and offset_injected benches were shortened so that the
+whole sign-off fits its CPU budget. Each change was measured first with
+`rusage all` at the end of the deck's control block, and each shortened deck
+is shown against its long form, the deck of commit 0f30872 with `rusage all`
+added, at the same corner and mismatch sample. The long forms were run
+through a copy of signoff/mote_nuller.toml that names them, under
+build/scratch/. The `rusage` lines print no figure that signoff reads, since
+each name holds more than one word or ends in "bytes.".
+
+CPU times below are ngspice's own "Total analysis time" of one run, taken
+while two other workers shared the machine, so they vary by up to a third
+from run to run. Transient iterations do not vary with the load and are given
+beside them. A `signoff sim` of an extracted bench spends about a minute more
+on extraction and LVS, once per call.
+
+5.1 Comparator
+--------------
+
+The long form ran the ramp of 80 clock cycles with a 1 ns step limit, so
+each cycle took at least 390 time points, and the timing run with a 50 ps
+step limit at reltol 1e-6. At tt the two runs wrote 47304 and 75341 time
+points, with 330602 iterations and 5966 rejected steps in all, in 76.4 s.
+The 0.1 ns breakpoint grid after each rising edge cost little, because the
+regenerating latch holds the step below 0.1 ns on its own.
+
+The short form finds the threshold with two ramps from the same source. A
+coarse ramp of 1 mV a cycle over 8 cycles brackets the threshold, and a fine
+ramp of 0.1 mV a cycle over 18 cycles, on the grid of the long ramp, covers
+the bracket with 0.35 mV to spare on either side. The threshold, vos_mv and
+its 0.1 mV resolution are those of the long ramp. A threshold outside the
+fine ramp stops the run with an error. i_avg_ua is the mean supply current
+over the fine ramp's cycles 2 to 18 in place of cycles 2 to 78. Outside the
+breakpoint grid the step limit is 10 ns in the ramps and 1 ns in the timing
+run, which keeps reltol 1e-6 and its 1 uV decisions.
+
+The pairs at tt are listed in the following table. The long form is more
+than tenfold tighter in step than the short form, so the same pairs also
+serve as its convergence check. The run times are for the nominal run.
+
+=====================  ==========  ==========  ==========  ===============
+figure                 long form   short form  moved by    tenth of margin
+=====================  ==========  ==========  ==========  ===============
+vos_mv, nominal        0           0           0           0.03 mV
+vos_mv, samples 1-8    0.1, 0.3,   same        0           0.03 mV
+                       0.2, 0.1,
+                       0.2, 0.1,
+                       0, 0.7
+t_dec_1mv_ns           0.8055      0.8061      +0.0006
+t_dec_1uv_ns           1.0841      1.0841      0           0.82 ns
+t_fixed_1mv_ns         16.9551     16.9511     -0.0040
+t_fixed_1uv_ns         16.9551     16.9511     -0.0040     0.88 ns
+tau_ns                 0.04033     0.04024     -0.00009
+i_avg_ua               28.6455     28.68       +0.035
+time points            122645      22129
+rejected steps         5966        4867
+iterations             330602      92063
+CPU time               76.4 s      20.8 s
+=====================  ==========  ==========  ==========  ===============
+
+Over samples 1 to 8 at tt, t_dec_1uv_ns is unchanged, t_fixed_1uv_ns moves
+by 0.003 to 0.004 ns and i_avg_ua by at most +0.074 uA. The commands were
+
+.. code-block:: sh
+
+   signoff sim build/scratch/long.toml comparator --corner tt -j 1 --out build/scratch/cmp_long_tt
+   signoff sim build/scratch/long.toml comparator --corner tt --samples 8 -j 1 --out build/scratch/cmp_long_tt8
+   signoff sim signoff/mote_nuller.toml comparator --corner tt -j 1 --out build/scratch/cmp_short_tt
+
+The last one runs the nominal case and the 8 samples of comparator_offset.
+
+The timing rows are worst at ss_cold, where the nominal pair is listed in the
+following table. It was made with the same commands at `--corner ss_cold
+--samples 0`.
+
+=====================  ==========  ==========  ==========  ===============
+figure                 long form   short form  moved by    tenth of margin
+=====================  ==========  ==========  ==========  ===============
+vos_mv                 0           0           0           0.03 mV
+t_dec_1uv_ns           1.7555      1.7555      0           0.82 ns
+t_fixed_1uv_ns         22.476      22.468      -0.008      0.88 ns
+tau_ns                 0.09721     0.09721     0
+i_avg_ua               23.303      23.345      +0.042
+iterations             322329      88070
+CPU time               76.5 s      22.0 s
+=====================  ==========  ==========  ==========  ===============
+
+The bracket logic was tried on the tt deck with a fixed offset added to the
+input source, run to the end of the ramps. Offsets that put the threshold at
+-2.37, -3.8, -4.5, +3.7 and +3.93 mV gave vos_mv of 2.4, 3.8, 4.0, 3.7 and
+3.9, as the long ramp would, and +4.5 mV stopped the run with "offset outside
+the ramp".
+
+5.2 Offset and offset_injected
+------------------------------
+
+Both decks start from an operating point with amplifier A auto-zeroing, let
+the loop settle for a number of auto-zero periods and average the output
+over the next two. The long form settled for 5 periods with a 20 ns step
+limit, which tstep sets by default, and wrote about 650 time points in each
+period, 312 of them forced by the limit. At ff_hot sample 3 of offset it took
+5047 time points, 873 rejected steps and 18392 iterations in 83.7 s.
+
+The long form was rerun with `wrdata` of its outputs to find how soon the
+loop settles. The following table lists vos_mod_uv over each single period,
+where period 0 starts at 11.5 clock cycles, the end of the first phase-2
+half-period.
+
+=======  =================  ====================
+period   tt, sample 2       ff_hot, sample 3
+=======  =================  ====================
+0        314.45 uV          11.37 uV
+1        5.61 uV            26.90 uV
+2        9.57 uV            27.46 uV
+3        10.31 uV           27.50 uV
+4        10.34 uV           27.51 uV
+5        10.33 uV           27.47 uV
+6        10.35 uV           27.51 uV
+=======  =================  ====================
+
+At tt sample 2 the loop needs three periods, so a first try with two settle
+periods moved vos_mod_uv from 10.346 to 9.880 uV, over the tenth of the
+margin. The short form settles for 3 periods and averages periods 3 and 4.
+It also raises the step limit to 200 ns, tenfold the long form's, so the
+pairs below are the convergence check of that limit. With the 200 ns limit
+alone, and 5 settle periods, vos_mod_uv read 27.577 uV at ff_hot sample 3
+and 10.285 uV at tt sample 2.
+
+The offset pairs are listed in the following table. The tenth of the margin
+is 4.07 uV for offset and 0.45 uV for offset_modulator.
+
+=================  ===========  ==========  ==========  =========  ============  ============
+run                figure       long form   short form  moved by   iterations    CPU time
+=================  ===========  ==========  ==========  =========  ============  ============
+ff_hot, sample 1   vos_mod_uv   2.3773      2.4347      +0.057     19830, 10792  85.1, 67.2 s
+ff_hot, sample 2   vos_mod_uv   11.3636     11.4743     +0.111     18232, 10509  75.6, 58.8 s
+ff_hot, sample 3   vos_mod_uv   27.4912     27.6357     +0.145     18392, 10708  83.7, 62.9 s
+ff_hot, sample 3   vos_uv       9.3384      9.4292      +0.091
+tt, sample 1       vos_mod_uv   3.4408      3.3745      -0.066     not kept      not kept
+tt, sample 2       vos_mod_uv   10.346      10.274      -0.072     19474, 11667  96.9, 70.8 s
+tt, sample 2       vos_uv       3.3200      3.2985      -0.022
+=================  ===========  ==========  ==========  =========  ============  ============
+
+The offset_injected pairs are listed in the following table. The tenth of the
+margin is 4.28 uV for offset_injected and 3.35 uV for
+offset_injected_modulator. The long form at tt is the baseline run of commit
+6a34573, whose circuit is that of 0f30872, made with
+`signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`,
+which kept no `rusage` lines.
+
+===========================  ===========  ==========  ==========  =========  ============  ============
+run                          figure       long form   short form  moved by   iterations    CPU time
+===========================  ===========  ==========  ==========  =========  ============  ============
+ff_hot, -10 mV and -10 mV    vos_mod_uv   16.5125     16.4931     -0.019     19013, 11090  74.1, 52.7 s
+ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7566      +0.001
+tt, +10 mV and +10 mV        vos_mod_uv   0.5578      1.1176      +0.560     not kept      not kept
+tt, +10 mV and +10 mV        vos_uv       1.3485      1.0655      -0.283
+===========================  ===========  ==========  ==========  =========  ============  ============
+
+The commands were
+
+.. code-block:: sh
+
+   signoff sim build/scratch/long.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_long_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_short3_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_short3_tt2
+   signoff sim build/scratch/long.toml offset_injected --corner ff_hot --at vos_main=-0.01 --at vos_null=-0.01 -j 1 --out build/scratch/inj_long_ff_mm
+   signoff sim signoff/mote_nuller.toml offset_injected --corner ff_hot --at vos_main=-0.01 --at vos_null=-0.01 -j 1 --out build/scratch/inj_short_ff_mm
+   signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01 -j 1 --out build/scratch/clean_0.01_0.01
+
+The long form at tt sample 2 and the settling table came from the run.sp
+files of those runs, with the long form's parameters and `wrdata` added,
+run by ngspice alone with signoff's start-up file.
+
+5.3 The precharge_swapped fault
+-------------------------------
+
+The planted fault precharge_swapped was applied to a copy of the project
+under build/faultcopy/, which was built with
+`make layout injected PYTHON_EXE=/opt/eda/bin/python3`. Each sign case of
+offset_injected was then run alone at tt with the short deck, both in the
+copy and in the unchanged project, with commands of the form
+`signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01 -j 1 --out build/scratch/fault_0.01_0.01`.
+The figures are listed in the following table.
+
+=================  ==========================  ==========================
+vos_main,          with the fault              without the fault
+vos_null           vos_uv, vx_uv, vos_mod_uv   vos_uv, vx_uv, vos_mod_uv
+=================  ==========================  ==========================
++10 mV, +10 mV     214.46, -207.20, 433.19     1.066, 1.343, 1.118
++10 mV, -10 mV     216.09, -208.89, 435.23     0.665, 0.839, 0.704
+-10 mV, +10 mV     219.62, 212.32, 442.14      3.844, 3.543, 9.547
+-10 mV, -10 mV     218.37, 210.99, 440.88      2.689, 2.309, 8.448
+=================  ==========================  ==========================
+
+Under the fault the residual follows the sign of vos_main and is about 2.1%
+of it, whatever the sign of vos_null. Every case reads about 9 times the
+50 uV of offset_injected_modulator, so one case at one corner catches the
+fault. The lowest reading is 433.19 uV at +10 mV and +10 mV.

@@ -250,6 +250,9 @@ the resistors were redrawn at 0.69 um. The extracted figures come from single
 runs at tt of the present circuit, timed with `/usr/bin/time` around
 `signoff sim` while other simulations shared the machine, so they run high.
 All are rounded.
+The comparator, offset and offset_injected rows are ngspice's own analysis
+times of the shortened benches (doc/sweeps.rst, section 5), without the
+minute of extraction that each `signoff sim` of an extracted bench adds.
 
 | bench            | osota as  | CPU time at tt | runs in a whole sign-off |
 |------------------|-----------|----------------|--------------------------|
@@ -260,10 +263,10 @@ All are rounded.
 | subpath_ac       | extracted | about 80 s     | 6                        |
 | op_check         | schematic | not timed      | 3                        |
 | noise            | schematic | 15 to 40 s     | 3                        |
-| offset           | extracted | about 2.5 min  | 24                       |
-| offset_injected  | extracted | about 2.5 min  | 24, and 12 for the fault |
+| offset           | extracted | about 1 min    | 24                       |
+| offset_injected  | extracted | about 1 min    | 24, and 12 for the fault |
 | drift            | extracted | about 4.5 min  | 3                        |
-| comparator       | none      | about 93 s     | 27                       |
+| comparator       | none      | about 20 s     | 27                       |
 | gating           | schematic | about 95 s     | 8                        |
 | subpath_pulse    | extracted | about 8.7 min  | 3                        |
 | modulator        | schematic | about 7.7 min  | 5                        |
