@@ -7,11 +7,11 @@ offset_injected: osota residual with 10 mV in series with each input pair
 
 .param vdd=1.8 vcm=0.9
 .param vos_main=0.01 vos_null=0.01
-* The hold nodes settle within three auto-zero periods, and steps of up to
-* 200 ns move the two-period mean by under 0.1 uV against 20 ns steps
+* At ss_cold the injected offsets need all five settle periods. Steps of up
+* to 200 ns move the two-period mean by under 0.3 uV against 20 ns steps
 * (mote-nuller long runs, section 5).
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
-.param nsettle=3
+.param nsettle=5
 .param tfirst={3.5*tclk-tgap}
 .param tavg={11.5*tclk+nsettle*tper} tstop={tavg+2*tper}
 .csparam tstep={tstep} tmax={tmax} tavg={tavg} tstop={tstop}

@@ -275,6 +275,12 @@ input source, run to the end of the ramps. Offsets that put the threshold at
 3.9, as the long ramp would, and +4.5 mV stopped the run with "offset outside
 the ramp".
 
+Running the 1 mV cycles of the timing run apart, at a looser tolerance than
+the 1 uV cycles, would save about a fifth more. It moved t_fixed_1mv_ns at tt
+from 16.951 to 15.719 ns at the ramps' default reltol and to 16.867 ns at
+1e-4, while the 1 uV cycles run apart gave the same figures as before, so the
+timing run was kept whole.
+
 5.2 Offset and offset_injected
 ------------------------------
 
@@ -288,27 +294,38 @@ period, 312 of them forced by the limit. At ff_hot sample 3 of offset it took
 The long form was rerun with `wrdata` of its outputs to find how soon the
 loop settles. The following table lists vos_mod_uv over each single period,
 where period 0 starts at 11.5 clock cycles, the end of the first phase-2
-half-period.
+half-period. The offset_injected column was run with the 200 ns step limit.
 
-=======  =================  ====================
-period   tt, sample 2       ff_hot, sample 3
-=======  =================  ====================
-0        314.45 uV          11.37 uV
-1        5.61 uV            26.90 uV
-2        9.57 uV            27.46 uV
-3        10.31 uV           27.50 uV
-4        10.34 uV           27.51 uV
-5        10.33 uV           27.47 uV
-6        10.35 uV           27.51 uV
-=======  =================  ====================
+=======  ==============  ================  ===============================
+period   offset, tt,     offset, ff_hot,   offset_injected, ss_cold,
+         sample 2        sample 3          -10 mV and +10 mV
+=======  ==============  ================  ===============================
+0        314.45 uV       11.37 uV          1553.79 uV
+1        5.61 uV         26.90 uV          292.56 uV
+2        9.57 uV         27.46 uV          56.22 uV
+3        10.31 uV        27.50 uV          0.93 uV
+4        10.34 uV        27.51 uV          12.44 uV
+5        10.33 uV        27.47 uV          15.71 uV
+6        10.35 uV        27.51 uV          16.52 uV
+7                                          16.75 uV
+8                                          16.80 uV
+=======  ==============  ================  ===============================
 
-At tt sample 2 the loop needs three periods, so a first try with two settle
-periods moved vos_mod_uv from 10.346 to 9.880 uV, over the tenth of the
-margin. The short form settles for 3 periods and averages periods 3 and 4.
-It also raises the step limit to 200 ns, tenfold the long form's, so the
-pairs below are the convergence check of that limit. With the 200 ns limit
-alone, and 5 settle periods, vos_mod_uv read 27.577 uV at ff_hot sample 3
-and 10.285 uV at tt sample 2.
+The offset bench settles within three periods in these runs, and the pairs
+below agree at all three corners, so its short form settles for 3 periods and
+averages periods 3 and 4. A first try
+with two settle periods moved vos_mod_uv at tt sample 2 from 10.346 to
+9.880 uV, over the tenth of the margin. The injected offsets of
+offset_injected take far longer at ss_cold, where the sub-path works near the
+end of its range, so that bench keeps its 5 settle periods. Three settle
+periods there moved vos_uv from 7.175 to 1.975 uV and vos_mod_uv from 16.189
+to 5.842 uV. Even the long form is not settled at ss_cold, and its figure
+reads some 0.7 uV below the value it approaches by period 8.
+
+Both short forms raise the step limit to 200 ns, tenfold the long form's, so
+the pairs below are also the convergence check of that limit. With the 200 ns
+limit alone, and 5 settle periods, offset read vos_mod_uv of 27.577 uV at
+ff_hot sample 3 and 10.285 uV at tt sample 2.
 
 The offset pairs are listed in the following table. The tenth of the margin
 is 4.07 uV for offset and 0.45 uV for offset_modulator.
@@ -323,23 +340,39 @@ ff_hot, sample 3   vos_uv       9.3384      9.4292      +0.091
 tt, sample 1       vos_mod_uv   3.4408      3.3745      -0.066     not kept      not kept
 tt, sample 2       vos_mod_uv   10.346      10.274      -0.072     19474, 11667  96.9, 70.8 s
 tt, sample 2       vos_uv       3.3200      3.2985      -0.022
+ss_cold, sample 1  vos_mod_uv   3.3493      3.3743      +0.025     19699, 11639  107.3, 72.8 s
+ss_cold, sample 2  vos_mod_uv   8.4491      8.2930      -0.156     19928, 11783  109.4, 58.5 s
 =================  ===========  ==========  ==========  =========  ============  ============
 
+The long form at tt sample 1 is the baseline run of commit 6a34573, whose
+circuit is that of 0f30872, made with
+`signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 2`,
+which kept no `rusage` lines. The long form at tt sample 2 came from the
+run.sp of the short run with the long form's parameters and `wrdata` added,
+run by ngspice alone with signoff's start-up file, and reads as the baseline.
+
 The offset_injected pairs are listed in the following table. The tenth of the
-margin is 4.28 uV for offset_injected and 3.35 uV for
-offset_injected_modulator. The long form at tt is the baseline run of commit
-6a34573, whose circuit is that of 0f30872, made with
+margin is 4.28 uV for offset_injected, 3.35 uV for offset_injected_modulator
+and 3.96 uV for offset_injected_budget, which reads the -4 mV cases. The long
+form at tt is the baseline run of commit 6a34573 made with
 `signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`,
 which kept no `rusage` lines.
 
 ===========================  ===========  ==========  ==========  =========  ============  ============
 run                          figure       long form   short form  moved by   iterations    CPU time
 ===========================  ===========  ==========  ==========  =========  ============  ============
-ff_hot, -10 mV and -10 mV    vos_mod_uv   16.5125     16.4931     -0.019     19013, 11090  74.1, 52.7 s
-ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7566      +0.001
-tt, +10 mV and +10 mV        vos_mod_uv   0.5578      1.1176      +0.560     not kept      not kept
-tt, +10 mV and +10 mV        vos_uv       1.3485      1.0655      -0.283
+ss_cold, -10 mV and +10 mV   vos_uv       7.1748      7.1779      +0.003     20300, 16186  112.5, 86.0 s
+ss_cold, -10 mV and +10 mV   vos_mod_uv   16.189      16.200      +0.011
+ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7564      +0.000     19013, 15053  74.1, 70.2 s
+ff_hot, -10 mV and -10 mV    vos_mod_uv   16.5125     16.492      -0.020
+ff_hot, -4 mV and -4 mV      vos_uv       4.4932      4.5937      +0.100     19766, 14619  90.7, 67.3 s
+ff_hot, -4 mV and -4 mV      vos_mod_uv   10.371      10.582      +0.211
+tt, +10 mV and +10 mV        vos_uv       1.3485      1.3096      -0.039     not kept      not kept
+tt, +10 mV and +10 mV        vos_mod_uv   0.5578      0.6344      +0.077
 ===========================  ===========  ==========  ==========  =========  ============  ============
+
+The step limit alone saves about a fifth of the iterations of offset_injected,
+against about two fifths for offset with its shorter settling.
 
 The commands were
 
@@ -348,13 +381,10 @@ The commands were
    signoff sim build/scratch/long.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_long_ff3
    signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_short3_ff3
    signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_short3_tt2
-   signoff sim build/scratch/long.toml offset_injected --corner ff_hot --at vos_main=-0.01 --at vos_null=-0.01 -j 1 --out build/scratch/inj_long_ff_mm
-   signoff sim signoff/mote_nuller.toml offset_injected --corner ff_hot --at vos_main=-0.01 --at vos_null=-0.01 -j 1 --out build/scratch/inj_short_ff_mm
-   signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01 -j 1 --out build/scratch/clean_0.01_0.01
-
-The long form at tt sample 2 and the settling table came from the run.sp
-files of those runs, with the long form's parameters and `wrdata` added,
-run by ngspice alone with signoff's start-up file.
+   signoff sim build/scratch/long.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_long_ss2
+   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_short3_ss2
+   signoff sim build/scratch/long.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_long_CORNER_M_N
+   signoff sim signoff/mote_nuller.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_final_CORNER_M_N
 
 5.3 The precharge_swapped fault
 -------------------------------
@@ -362,8 +392,9 @@ run by ngspice alone with signoff's start-up file.
 The planted fault precharge_swapped was applied to a copy of the project
 under build/faultcopy/, which was built with
 `make layout injected PYTHON_EXE=/opt/eda/bin/python3`. Each sign case of
-offset_injected was then run alone at tt with the short deck, both in the
-copy and in the unchanged project, with commands of the form
+offset_injected was then run alone at tt, both in the copy and in the
+unchanged project, with a first short form of the deck that settled for 3
+periods, and with commands of the form
 `signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01 -j 1 --out build/scratch/fault_0.01_0.01`.
 The figures are listed in the following table.
 
@@ -380,4 +411,7 @@ vos_null           vos_uv, vx_uv, vos_mod_uv   vos_uv, vx_uv, vos_mod_uv
 Under the fault the residual follows the sign of vos_main and is about 2.1%
 of it, whatever the sign of vos_null. Every case reads about 9 times the
 50 uV of offset_injected_modulator, so one case at one corner catches the
-fault. The lowest reading is 433.19 uV at +10 mV and +10 mV.
+fault. The lowest reading is 433.19 uV at +10 mV and +10 mV. In the same
+case under the fault, the long form read 432.79 uV
+(`signoff sim build/scratch/long.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`
+in the copy) and the committed deck 432.87 uV, with vos_uv at 214.30 uV.
