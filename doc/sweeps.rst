@@ -269,6 +269,13 @@ iterations             322329      88070
 CPU time               76.5 s      22.0 s
 =====================  ==========  ==========  ==========  ===============
 
+The short form was also run at ff_hot and ss_cold with the 8 samples of
+comparator_offset (`signoff sim signoff/mote_nuller.toml comparator --corner
+ff_hot`, and the same at ss_cold). Every run found its threshold inside the
+fine ramp, and vos_mv reached 0.7 mV at sample 8 of both corners, which is
+within the worst of the tables of the README. The long form was not run on
+those samples.
+
 The bracket logic was tried on the tt deck with a fixed offset added to the
 input source, run to the end of the ramps. Offsets that put the threshold at
 -2.37, -3.8, -4.5, +3.7 and +3.93 mV gave vos_mv of 2.4, 3.8, 4.0, 3.7 and
