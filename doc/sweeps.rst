@@ -272,9 +272,9 @@ CPU time               76.5 s      22.0 s
 The short form was also run at ff_hot and ss_cold with the 8 samples of
 comparator_offset (`signoff sim signoff/mote_nuller.toml comparator --corner
 ff_hot`, and the same at ss_cold). Every run found its threshold inside the
-fine ramp, and vos_mv reached 0.7 mV at sample 8 of both corners, which is
-within the worst of the tables of the README. The long form was not run on
-those samples.
+fine ramp, and vos_mv reached 0.7 mV at sample 8 of both corners, the same
+as the worst figure of the last sign-off (0.7 mV at tt, sample 8). The long
+form was not run on those samples.
 
 The bracket logic was tried on the tt deck with a fixed offset added to the
 input source, run to the end of the ramps. Offsets that put the threshold at

@@ -251,7 +251,7 @@ runs at tt of the present circuit, timed with `/usr/bin/time` around
 `signoff sim` while other simulations shared the machine, so they run high.
 All are rounded.
 The comparator, offset and offset_injected rows are ngspice's own analysis
-times of the shortened benches (doc/sweeps.rst, section 5), without the
+times of the shortened benches (mote-nuller long runs, section 5), without the
 minute of extraction that each `signoff sim` of an extracted bench adds.
 
 | bench            | osota as  | CPU time at tt | runs in a whole sign-off |
