@@ -7,11 +7,11 @@ offset_injected: osota residual with 10 mV in series with each input pair
 
 .param vdd=1.8 vcm=0.9
 .param vos_main=0.01 vos_null=0.01
-* At ss_cold the injected offsets need all five settle periods. Steps of up
-* to 200 ns move the two-period mean by under 0.3 uV against 20 ns steps
-* (mote-nuller long runs, section 5).
+* The hold nodes settle within two auto-zero periods once amplifier B's hold
+* starts at amplifier A's. Steps of up to 200 ns move the two-period mean by
+* under 0.3 uV against 20 ns steps (mote-nuller long runs, section 5).
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
-.param nsettle=5
+.param nsettle=2
 .param tfirst={3.5*tclk-tgap}
 .param tavg={11.5*tclk+nsettle*tper} tstop={tavg+2*tper}
 .csparam tstep={tstep} tmax={tmax} tavg={tavg} tstop={tstop}
@@ -57,10 +57,26 @@ xrlp    outp   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
 xrln    outn   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
 cload   outp   outn   3p
 
-.ic v(xdut.bhp)={vcm} v(xdut.bhn)={vcm}
+* The operating point leaves amplifier B's hold undriven. Both nulling
+* amplifiers carry the same injected offset, so B's hold starts where A's
+* auto-zero puts A's, which the first run below finds.
+.param bhold_p={vcm} bhold_n={vcm}
+.ic v(xdut.bhp)={bhold_p} v(xdut.bhn)={bhold_n}
 
 .control
-save outp outn inp inn vkp#branch vkn#branch
+save outp outn inp inn vkp#branch vkn#branch xdut.ahp xdut.ahn
+
+* ---- Hold start ---------------------------------------------------------------
+
+tran 1n 1n
+let ahold_p = v(xdut.ahp)[0]
+let ahold_n = v(xdut.ahn)[0]
+alterparam bhold_p = $&ahold_p
+alterparam bhold_n = $&ahold_n
+reset
+
+* ---- Residual -----------------------------------------------------------------
+
 tran $&tstep $&tstop 0 $&tmax
 let vod  = v(outp)-v(outn)
 let vid  = v(inp)-v(inn)

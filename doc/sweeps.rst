@@ -301,38 +301,49 @@ period, 312 of them forced by the limit. At ff_hot sample 3 of offset it took
 The long form was rerun with `wrdata` of its outputs to find how soon the
 loop settles. The following table lists vos_mod_uv over each single period,
 where period 0 starts at 11.5 clock cycles, the end of the first phase-2
-half-period. The offset_injected column was run with the 200 ns step limit.
+half-period. The offset_injected columns were run with the 200 ns step limit,
+the last one with amplifier B's hold started as described below.
 
-=======  ==============  ================  ===============================
-period   offset, tt,     offset, ff_hot,   offset_injected, ss_cold,
-         sample 2        sample 3          -10 mV and +10 mV
-=======  ==============  ================  ===============================
-0        314.45 uV       11.37 uV          1553.79 uV
-1        5.61 uV         26.90 uV          292.56 uV
-2        9.57 uV         27.46 uV          56.22 uV
-3        10.31 uV        27.50 uV          0.93 uV
-4        10.34 uV        27.51 uV          12.44 uV
-5        10.33 uV        27.47 uV          15.71 uV
-6        10.35 uV        27.51 uV          16.52 uV
-7                                          16.75 uV
-8                                          16.80 uV
-=======  ==============  ================  ===============================
+=======  ===========  ===========  ===================  ===================
+period   offset, tt,  offset,      offset_injected,     offset_injected,
+         sample 2     ff_hot,      ss_cold, -10 mV      ss_cold, -10 mV
+                      sample 3     and +10 mV           and +10 mV, hold
+                                                        started
+=======  ===========  ===========  ===================  ===================
+0        314.45 uV    11.37 uV     1553.79 uV           16.21 uV
+1        5.61 uV      26.90 uV     292.56 uV            16.64 uV
+2        9.57 uV      27.46 uV     56.22 uV             16.75 uV
+3        10.31 uV     27.50 uV     0.93 uV              16.77 uV
+4        10.34 uV     27.51 uV     12.44 uV             16.77 uV
+5        10.33 uV     27.47 uV     15.71 uV             16.81 uV
+6        10.35 uV     27.51 uV     16.52 uV             16.79 uV
+7                                  16.75 uV
+8                                  16.80 uV
+=======  ===========  ===========  ===================  ===================
 
-The offset bench settles within three periods in these runs, and the pairs
-below agree at all three corners, so its short form settles for 3 periods and
-averages periods 3 and 4. A first try
-with two settle periods moved vos_mod_uv at tt sample 2 from 10.346 to
-9.880 uV, over the tenth of the margin. The injected offsets of
-offset_injected take far longer at ss_cold, where the sub-path works near the
-end of its range, so that bench keeps its 5 settle periods. Three settle
-periods there moved vos_uv from 7.175 to 1.975 uV and vos_mod_uv from 16.189
-to 5.842 uV. Even the long form is not settled at ss_cold, and its figure
-reads some 0.7 uV below the value it approaches by period 8.
+The slow part of the start is amplifier B's hold, which the operating point
+leaves undriven and the long form starts at VCM. With the injected offsets at
+ss_cold, where the sub-path works near the end of its range, the error then
+falls only about fourfold a period, and even the long form reads some 0.7 uV
+below the value that it approaches by period 8.
 
-Both short forms raise the step limit to 200 ns, tenfold the long form's, so
-the pairs below are also the convergence check of that limit. With the 200 ns
-limit alone, and 5 settle periods, offset read vos_mod_uv of 27.577 uV at
-ff_hot sample 3 and 10.285 uV at tt sample 2.
+Both short forms first run a 1 ns transient, whose operating point has
+amplifier A auto-zeroing, and start B's hold at A's hold voltages through
+alterparam and reset. In offset_injected both nulling amplifiers carry the
+same injected offset and no mismatch, so B starts next to its settled state.
+In offset only the mismatch between the two amplifiers is left to settle.
+Both short forms then settle for 2 periods and average periods 2 and 3.
+
+Two earlier tries without the hold start moved figures too far. Offset with
+2 settle periods moved vos_mod_uv at tt sample 2 from 10.346 to 9.880 uV, over
+the tenth of the margin, and offset_injected with 3 settle periods moved
+vos_uv at ss_cold, -10 mV and +10 mV, from 7.175 to 1.975 uV and vos_mod_uv
+from 16.189 to 5.842 uV.
+
+Both short forms also raise the step limit to 200 ns, tenfold the long
+form's, so the pairs below are also the convergence check of that limit. With
+the 200 ns limit alone, and 5 settle periods, offset read vos_mod_uv of
+27.577 uV at ff_hot sample 3 and 10.285 uV at tt sample 2.
 
 The offset pairs are listed in the following table. The tenth of the margin
 is 4.07 uV for offset and 0.45 uV for offset_modulator.
@@ -340,22 +351,26 @@ is 4.07 uV for offset and 0.45 uV for offset_modulator.
 =================  ===========  ==========  ==========  =========  ============  ============
 run                figure       long form   short form  moved by   iterations    CPU time
 =================  ===========  ==========  ==========  =========  ============  ============
-ff_hot, sample 1   vos_mod_uv   2.3773      2.4347      +0.057     19830, 10792  85.1, 67.2 s
-ff_hot, sample 2   vos_mod_uv   11.3636     11.4743     +0.111     18232, 10509  75.6, 58.8 s
-ff_hot, sample 3   vos_mod_uv   27.4912     27.6357     +0.145     18392, 10708  83.7, 62.9 s
-ff_hot, sample 3   vos_uv       9.3384      9.4292      +0.091
-tt, sample 1       vos_mod_uv   3.4408      3.3745      -0.066     not kept      not kept
-tt, sample 2       vos_mod_uv   10.346      10.274      -0.072     19474, 11667  96.9, 70.8 s
-tt, sample 2       vos_uv       3.3200      3.2985      -0.022
-ss_cold, sample 1  vos_mod_uv   3.3493      3.3743      +0.025     19699, 11639  107.3, 72.8 s
-ss_cold, sample 2  vos_mod_uv   8.4491      8.2930      -0.156     19928, 11783  109.4, 58.5 s
+ff_hot, sample 1   vos_mod_uv   2.3773      2.4436      +0.066     19830, 8844   85.1, 29.7 s
+ff_hot, sample 2   vos_mod_uv   11.3636     11.4715     +0.108     18232, 8508   75.6, 31.2 s
+ff_hot, sample 3   vos_mod_uv   27.4912     27.6574     +0.166     18392, 8747   83.7, 33.6 s
+ff_hot, sample 3   vos_uv       9.3384      9.4364      +0.098
+tt, sample 1       vos_mod_uv   3.4408      3.4118      -0.029     not kept      not kept
+tt, sample 2       vos_mod_uv   10.346      10.329      -0.017     19474, 9434   96.9, 28.2 s
+tt, sample 2       vos_uv       3.3200      3.3263      +0.006
+ss_cold, sample 1  vos_mod_uv   3.3493      3.6814      +0.332     19699, 9489   107.3, 30.8 s
+ss_cold, sample 2  vos_mod_uv   8.4491      8.5584      +0.109     19928, 9621   109.4, 31.5 s
 =================  ===========  ==========  ==========  =========  ============  ============
+
+The intermediate form with 3 settle periods, B's hold started at VCM and the
+200 ns limit read vos_mod_uv of 2.4347, 11.4743 and 27.6357 uV at ff_hot,
+3.3745 and 10.274 uV at tt and 3.3743 and 8.2930 uV at ss_cold.
 
 The long form at tt sample 1 is the baseline run of commit 6a34573, whose
 circuit is that of 0f30872, made with
 `signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 2`,
 which kept no `rusage` lines. The long form at tt sample 2 came from the
-run.sp of the short run with the long form's parameters and `wrdata` added,
+run.sp of an earlier short run with the long form's parameters and `wrdata` added,
 run by ngspice alone with signoff's start-up file, and reads as the baseline.
 
 The offset_injected pairs are listed in the following table. The tenth of the
@@ -368,30 +383,32 @@ which kept no `rusage` lines.
 ===========================  ===========  ==========  ==========  =========  ============  ============
 run                          figure       long form   short form  moved by   iterations    CPU time
 ===========================  ===========  ==========  ==========  =========  ============  ============
-ss_cold, -10 mV and +10 mV   vos_uv       7.1748      7.1779      +0.003     20300, 16186  112.5, 86.0 s
-ss_cold, -10 mV and +10 mV   vos_mod_uv   16.189      16.200      +0.011
-ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7564      +0.000     19013, 15053  74.1, 70.2 s
+ss_cold, -10 mV and +10 mV   vos_uv       7.1748      7.5018      +0.327     20300, 9734   112.5, 36.8 s
+ss_cold, -10 mV and +10 mV   vos_mod_uv   16.189      16.846      +0.657
+ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7563      +0.000     19013, 9056   74.1, 29.0 s
 ff_hot, -10 mV and -10 mV    vos_mod_uv   16.5125     16.492      -0.020
-ff_hot, -4 mV and -4 mV      vos_uv       4.4932      4.5937      +0.100     19766, 14619  90.7, 67.3 s
-ff_hot, -4 mV and -4 mV      vos_mod_uv   10.371      10.582      +0.211
-tt, +10 mV and +10 mV        vos_uv       1.3485      1.3096      -0.039     not kept      not kept
-tt, +10 mV and +10 mV        vos_mod_uv   0.5578      0.6344      +0.077
+ff_hot, -4 mV and -4 mV      vos_uv       4.4932      4.5931      +0.100     19766, 8804   90.7, 25.5 s
+ff_hot, -4 mV and -4 mV      vos_mod_uv   10.371      10.581      +0.210
+tt, +10 mV and +10 mV        vos_uv       1.3485      1.3207      -0.028     not kept      not kept
+tt, +10 mV and +10 mV        vos_mod_uv   0.5578      0.6082      +0.050
 ===========================  ===========  ==========  ==========  =========  ============  ============
 
-The step limit alone saves about a fifth of the iterations of offset_injected,
-against about two fifths for offset with its shorter settling.
+At ss_cold the short form moves toward the value that the long form
+approaches by period 8, and lies within 0.05 uV of it. The form with 5
+settle periods and B's hold started at VCM read 7.1779 uV and 16.200 uV
+there, 16.492 and 10.582 uV at ff_hot and 0.6344 uV at tt.
 
 The commands were
 
 .. code-block:: sh
 
    signoff sim build/scratch/long.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_long_ff3
-   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_short3_ff3
-   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_short3_tt2
+   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_ic_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_ic_tt2
    signoff sim build/scratch/long.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_long_ss2
-   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_short3_ss2
+   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_ic_ss2
    signoff sim build/scratch/long.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_long_CORNER_M_N
-   signoff sim signoff/mote_nuller.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_final_CORNER_M_N
+   signoff sim signoff/mote_nuller.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_ic_CORNER_M_N
 
 5.3 The precharge_swapped fault
 -------------------------------
@@ -421,4 +438,4 @@ of it, whatever the sign of vos_null. Every case reads about 9 times the
 fault. The lowest reading is 433.19 uV at +10 mV and +10 mV. In the same
 case under the fault, the long form read 432.79 uV
 (`signoff sim build/scratch/long.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`
-in the copy) and the committed deck 432.87 uV, with vos_uv at 214.30 uV.
+in the copy) and the committed deck 432.78 uV, with vos_uv at 214.25 uV.
