@@ -6,11 +6,11 @@ offset: osota input offset in a gain-100 loop
 .include spice/osota.spice
 
 .param vdd=1.8 vcm=0.9
-* The hold nodes settle within two auto-zero periods once amplifier B's hold
-* starts at amplifier A's. Steps of up to 200 ns move the two-period mean by
-* under 0.3 uV against 20 ns steps (mote-nuller long runs, section 5).
+* The hold nodes settle within three auto-zero periods, and steps of up to
+* 200 ns move the two-period mean by under 0.1 uV against 20 ns steps
+* (mote-nuller long runs, section 5).
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
-.param nsettle=2
+.param nsettle=3
 .param tfirst={3.5*tclk-tgap}
 .param tavg={11.5*tclk+nsettle*tper} tstop={tavg+2*tper}
 .csparam tstep={tstep} tmax={tmax} tavg={tavg} tstop={tstop}
@@ -56,26 +56,10 @@ xrlp    outp   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
 xrln    outn   vcm    0  sky130_fd_pr__res_high_po w=1 l=307
 cload   outp   outn   3p
 
-* The operating point leaves amplifier B's hold undriven. It starts where
-* A's auto-zero puts A's, which the first run below finds, so only the two
-* amplifiers' mismatch is left to settle.
-.param bhold_p={vcm} bhold_n={vcm}
-.ic v(xdut.bhp)={bhold_p} v(xdut.bhn)={bhold_n}
+.ic v(xdut.bhp)={vcm} v(xdut.bhn)={vcm}
 
 .control
-save outp outn inp inn vkp#branch vkn#branch vdd#branch xdut.ahp xdut.ahn
-
-* ---- Hold start ---------------------------------------------------------------
-
-tran 1n 1n
-let ahold_p = v(xdut.ahp)[0]
-let ahold_n = v(xdut.ahn)[0]
-alterparam bhold_p = $&ahold_p
-alterparam bhold_n = $&ahold_n
-reset
-
-* ---- Offset -------------------------------------------------------------------
-
+save outp outn inp inn vkp#branch vkn#branch vdd#branch
 tran $&tstep $&tstop 0 $&tmax
 let vod  = v(outp)-v(outn)
 let vid  = v(inp)-v(inn)

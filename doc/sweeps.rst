@@ -324,21 +324,28 @@ period   offset, tt,  offset,      offset_injected,     offset_injected,
 The slow part of the start is amplifier B's hold, which the operating point
 leaves undriven and the long form starts at VCM. With the injected offsets at
 ss_cold, where the sub-path works near the end of its range, the error then
-falls only about fourfold a period, and even the long form reads some 0.7 uV
-below the value that it approaches by period 8.
+falls only about fourfold a period, and even the long form of
+offset_injected reads some 0.7 uV below the value that it approaches by
+period 8.
 
-Both short forms first run a 1 ns transient, whose operating point has
-amplifier A auto-zeroing, and start B's hold at A's hold voltages through
-alterparam and reset. In offset_injected both nulling amplifiers carry the
-same injected offset and no mismatch, so B starts next to its settled state.
-In offset only the mismatch between the two amplifiers is left to settle.
-Both short forms then settle for 2 periods and average periods 2 and 3.
+The short form of offset_injected first runs a 1 ns transient, whose
+operating point has amplifier A auto-zeroing, and starts B's hold at A's hold
+voltages through alterparam and reset. Both nulling amplifiers carry the same
+injected offset and no mismatch, so B starts next to its settled state, and
+the bench then settles for 2 periods and averages periods 2 and 3.
 
-Two earlier tries without the hold start moved figures too far. Offset with
-2 settle periods moved vos_mod_uv at tt sample 2 from 10.346 to 9.880 uV, over
-the tenth of the margin, and offset_injected with 3 settle periods moved
-vos_uv at ss_cold, -10 mV and +10 mV, from 7.175 to 1.975 uV and vos_mod_uv
-from 16.189 to 5.842 uV.
+The short form of offset keeps B's hold at VCM, settles for 3 periods and
+averages periods 3 and 4. With mismatch, A's hold is not always the better
+start for B. The hold start with 2 settle periods moved vos_mod_uv at ss_cold
+sample 1 from 3.349 to 3.681 uV (--out build/scratch/off_ic_ss2), and a run
+of that form with `wrdata` showed why. Before period 0 it read 568 uV against
+256 uV with B at VCM, and periods 2 to 4 read 3.94, 3.44 and 3.39 uV.
+
+Two earlier tries moved figures too far. Offset with 2 settle periods and B
+at VCM moved vos_mod_uv at tt sample 2 from 10.346 to 9.880 uV, over the
+tenth of the margin, and offset_injected with 3 settle periods and B at VCM
+moved vos_uv at ss_cold, -10 mV and +10 mV, from 7.175 to 1.975 uV and
+vos_mod_uv from 16.189 to 5.842 uV.
 
 Both short forms also raise the step limit to 200 ns, tenfold the long
 form's, so the pairs below are also the convergence check of that limit. With
@@ -351,27 +358,27 @@ is 4.07 uV for offset and 0.45 uV for offset_modulator.
 =================  ===========  ==========  ==========  =========  ============  ============
 run                figure       long form   short form  moved by   iterations    CPU time
 =================  ===========  ==========  ==========  =========  ============  ============
-ff_hot, sample 1   vos_mod_uv   2.3773      2.4436      +0.066     19830, 8844   85.1, 29.7 s
-ff_hot, sample 2   vos_mod_uv   11.3636     11.4715     +0.108     18232, 8508   75.6, 31.2 s
-ff_hot, sample 3   vos_mod_uv   27.4912     27.6574     +0.166     18392, 8747   83.7, 33.6 s
-ff_hot, sample 3   vos_uv       9.3384      9.4364      +0.098
-tt, sample 1       vos_mod_uv   3.4408      3.4118      -0.029     not kept      not kept
-tt, sample 2       vos_mod_uv   10.346      10.329      -0.017     19474, 9434   96.9, 28.2 s
-tt, sample 2       vos_uv       3.3200      3.3263      +0.006
-ss_cold, sample 1  vos_mod_uv   3.3493      3.6814      +0.332     19699, 9489   107.3, 30.8 s
-ss_cold, sample 2  vos_mod_uv   8.4491      8.5584      +0.109     19928, 9621   109.4, 31.5 s
+ff_hot, sample 1   vos_mod_uv   2.3773      2.4347      +0.057     19830, 10792  85.1, 67.2 s
+ff_hot, sample 2   vos_mod_uv   11.3636     11.4743     +0.111     18232, 10509  75.6, 58.8 s
+ff_hot, sample 3   vos_mod_uv   27.4912     27.6357     +0.145     18392, 10708  83.7, 62.9 s
+ff_hot, sample 3   vos_uv       9.3384      9.4292      +0.091
+tt, sample 1       vos_mod_uv   3.4408      3.3745      -0.066     not kept      not kept
+tt, sample 2       vos_mod_uv   10.346      10.274      -0.072     19474, 11667  96.9, 70.8 s
+tt, sample 2       vos_uv       3.3200      3.2985      -0.022
+ss_cold, sample 1  vos_mod_uv   3.3493      3.3743      +0.025     19699, 11639  107.3, 72.8 s
+ss_cold, sample 2  vos_mod_uv   8.4491      8.2930      -0.156     19928, 11783  109.4, 58.5 s
 =================  ===========  ==========  ==========  =========  ============  ============
 
-The intermediate form with 3 settle periods, B's hold started at VCM and the
-200 ns limit read vos_mod_uv of 2.4347, 11.4743 and 27.6357 uV at ff_hot,
-3.3745 and 10.274 uV at tt and 3.3743 and 8.2930 uV at ss_cold.
+The CPU times of these short runs were taken while the machine was busier
+than for the long ones, so the iterations give the fairer ratio of about 0.58.
 
 The long form at tt sample 1 is the baseline run of commit 6a34573, whose
 circuit is that of 0f30872, made with
 `signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 2`,
 which kept no `rusage` lines. The long form at tt sample 2 came from the
-run.sp of an earlier short run with the long form's parameters and `wrdata` added,
-run by ngspice alone with signoff's start-up file, and reads as the baseline.
+run.sp of an earlier short run with the long form's parameters and `wrdata`
+added, run by ngspice alone with signoff's start-up file, and reads as the
+baseline. The settling runs were made the same way.
 
 The offset_injected pairs are listed in the following table. The tenth of the
 margin is 4.28 uV for offset_injected, 3.35 uV for offset_injected_modulator
@@ -395,18 +402,19 @@ tt, +10 mV and +10 mV        vos_mod_uv   0.5578      0.6082      +0.050
 
 At ss_cold the short form moves toward the value that the long form
 approaches by period 8, and lies within 0.05 uV of it. The form with 5
-settle periods and B's hold started at VCM read 7.1779 uV and 16.200 uV
-there, 16.492 and 10.582 uV at ff_hot and 0.6344 uV at tt.
+settle periods and B's hold started at VCM read vos_uv of 7.1779 uV and
+vos_mod_uv of 16.200 uV there, and vos_mod_uv of 16.492 and 10.582 uV at
+ff_hot and 0.6344 uV at tt.
 
 The commands were
 
 .. code-block:: sh
 
    signoff sim build/scratch/long.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_long_ff3
-   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_ic_ff3
-   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_ic_tt2
+   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_short3_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_short3_tt2
    signoff sim build/scratch/long.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_long_ss2
-   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_ic_ss2
+   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_short3_ss2
    signoff sim build/scratch/long.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_long_CORNER_M_N
    signoff sim signoff/mote_nuller.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_ic_CORNER_M_N
 
