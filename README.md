@@ -263,7 +263,7 @@ minute of extraction that each `signoff sim` of an extracted bench adds.
 | subpath_ac       | extracted | about 80 s     | 6                        |
 | op_check         | schematic | not timed      | 3                        |
 | noise            | schematic | 15 to 40 s     | 3                        |
-| offset           | extracted | about 35 s     | 24                       |
+| offset           | extracted | about 1 min    | 24                       |
 | offset_injected  | extracted | about 35 s     | 24, and 12 for the fault |
 | drift            | extracted | about 4.5 min  | 3                        |
 | comparator       | none      | about 20 s     | 27                       |
