@@ -14,7 +14,7 @@ drift: osota offset at -20 C and 85 C
 
 * Three settle periods and 200 ns steps, as in the offset bench, moved the
 * drift by under 0.001 uV/C against five periods at 20 ns (mote-nuller long
-* runs, section 5).
+* runs, section 6).
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=200n
 .param nsettle=3
 .param tfirst={3.5*tclk-tgap}

@@ -181,7 +181,8 @@ side, beside other simulations.
 
 
 5. Model run time
-=================
+==========
+
 
 The model bench (`signoff sim signoff/mote_nuller.toml model --corner tt`)
 simulates the passives deck and five block testbenches, then runs the loop
@@ -318,3 +319,271 @@ figure is 0.75000 and the row is met. At ff_hot the patched copy
 (model_fault_ss_cold) it printed 0.79297, but the bench then stopped on its
 spread check, with sndr_base_db at 71.64 dB and sndr_tones_db at 72.87 dB, and
 its exit code left every row of the bench without a figure there.
+=======
+6. Bench run times
+==================
+
+The comparator, offset and offset_injected benches were shortened so that the
+whole sign-off fits its CPU budget. Each change was measured first with
+`rusage all` at the end of the deck's control block, and each shortened deck
+is shown against its long form, the deck of commit 0f30872 with `rusage all`
+added, at the same corner and mismatch sample. The long forms were run
+through a copy of signoff/mote_nuller.toml that names them, under
+build/scratch/. The `rusage` lines print no figure that signoff reads, since
+each name holds more than one word or ends in "bytes.".
+
+CPU times below are ngspice's own "Total analysis time" of one run, taken
+while two other workers shared the machine, so they vary by up to a third
+from run to run. Transient iterations do not vary with the load and are given
+beside them. A `signoff sim` of an extracted bench spends about a minute more
+on extraction and LVS, once per call.
+
+6.1 Comparator
+--------------
+
+The long form ran the ramp of 80 clock cycles with a 1 ns step limit, so
+each cycle took at least 390 time points, and the timing run with a 50 ps
+step limit at reltol 1e-6. At tt the two runs wrote 47304 and 75341 time
+points, with 330602 iterations and 5966 rejected steps in all, in 76.4 s.
+The 0.1 ns breakpoint grid after each rising edge cost little, because the
+regenerating latch holds the step below 0.1 ns on its own.
+
+The short form finds the threshold with two ramps from the same source. A
+coarse ramp of 1 mV a cycle over 8 cycles brackets the threshold, and a fine
+ramp of 0.1 mV a cycle over 18 cycles, on the grid of the long ramp, covers
+the bracket with 0.35 mV to spare on either side. The threshold, vos_mv and
+its 0.1 mV resolution are those of the long ramp. A threshold outside the
+fine ramp stops the run with an error. i_avg_ua is the mean supply current
+over the fine ramp's cycles 2 to 18 in place of cycles 2 to 78. Outside the
+breakpoint grid the step limit is 10 ns in the ramps and 1 ns in the timing
+run, which keeps reltol 1e-6 and its 1 uV decisions.
+
+The pairs at tt are listed in the following table. The long form is more
+than tenfold tighter in step than the short form, so the same pairs also
+serve as its convergence check. The run times are for the nominal run.
+
+=====================  ==========  ==========  ==========  ===============
+figure                 long form   short form  moved by    tenth of margin
+=====================  ==========  ==========  ==========  ===============
+vos_mv, nominal        0           0           0           0.03 mV
+vos_mv, samples 1-8    0.1, 0.3,   same        0           0.03 mV
+                       0.2, 0.1,
+                       0.2, 0.1,
+                       0, 0.7
+t_dec_1mv_ns           0.8055      0.8061      +0.0006
+t_dec_1uv_ns           1.0841      1.0841      0           0.82 ns
+t_fixed_1mv_ns         16.9551     16.9511     -0.0040
+t_fixed_1uv_ns         16.9551     16.9511     -0.0040     0.88 ns
+tau_ns                 0.04033     0.04024     -0.00009
+i_avg_ua               28.6455     28.68       +0.035
+time points            122645      22129
+rejected steps         5966        4867
+iterations             330602      92063
+CPU time               76.4 s      20.8 s
+=====================  ==========  ==========  ==========  ===============
+
+Over samples 1 to 8 at tt, t_dec_1uv_ns is unchanged, t_fixed_1uv_ns moves
+by 0.003 to 0.004 ns and i_avg_ua by at most +0.074 uA. The commands were
+
+.. code-block:: sh
+
+   signoff sim build/scratch/long.toml comparator --corner tt -j 1 --out build/scratch/cmp_long_tt
+   signoff sim build/scratch/long.toml comparator --corner tt --samples 8 -j 1 --out build/scratch/cmp_long_tt8
+   signoff sim signoff/mote_nuller.toml comparator --corner tt -j 1 --out build/scratch/cmp_short_tt
+
+The last one runs the nominal case and the 8 samples of comparator_offset.
+
+The timing rows are worst at ss_cold, where the nominal pair is listed in the
+following table. It was made with the same commands at `--corner ss_cold
+--samples 0`.
+
+=====================  ==========  ==========  ==========  ===============
+figure                 long form   short form  moved by    tenth of margin
+=====================  ==========  ==========  ==========  ===============
+vos_mv                 0           0           0           0.03 mV
+t_dec_1uv_ns           1.7555      1.7555      0           0.82 ns
+t_fixed_1uv_ns         22.476      22.468      -0.008      0.88 ns
+tau_ns                 0.09721     0.09721     0
+i_avg_ua               23.303      23.345      +0.042
+iterations             322329      88070
+CPU time               76.5 s      22.0 s
+=====================  ==========  ==========  ==========  ===============
+
+The short form was also run at ff_hot and ss_cold with the 8 samples of
+comparator_offset (`signoff sim signoff/mote_nuller.toml comparator --corner
+ff_hot`, and the same at ss_cold). Every run found its threshold inside the
+fine ramp, and vos_mv reached 0.7 mV at sample 8 of both corners, the same
+as the worst figure of the last sign-off (0.7 mV at tt, sample 8). The long
+form was not run on those samples.
+
+The bracket logic was tried on the tt deck with a fixed offset added to the
+input source, run to the end of the ramps. Offsets that put the threshold at
+-2.37, -3.8, -4.5, +3.7 and +3.93 mV gave vos_mv of 2.4, 3.8, 4.0, 3.7 and
+3.9, as the long ramp would, and +4.5 mV stopped the run with "offset outside
+the ramp".
+
+Running the 1 mV cycles of the timing run apart, at a looser tolerance than
+the 1 uV cycles, would save about a fifth more. It moved t_fixed_1mv_ns at tt
+from 16.951 to 15.719 ns at the ramps' default reltol and to 16.867 ns at
+1e-4, while the 1 uV cycles run apart gave the same figures as before, so the
+timing run was kept whole.
+
+6.2 Offset and offset_injected
+------------------------------
+
+Both decks start from an operating point with amplifier A auto-zeroing, let
+the loop settle for a number of auto-zero periods and average the output
+over the next two. The long form settled for 5 periods with a 20 ns step
+limit, which tstep sets by default, and wrote about 650 time points in each
+period, 312 of them forced by the limit. At ff_hot sample 3 of offset it took
+5047 time points, 873 rejected steps and 18392 iterations in 83.7 s.
+
+The long form was rerun with `wrdata` of its outputs to find how soon the
+loop settles. The following table lists vos_mod_uv over each single period,
+where period 0 starts at 11.5 clock cycles, the end of the first phase-2
+half-period. The offset_injected columns were run with the 200 ns step limit,
+the last one with amplifier B's hold started as described below.
+
+=======  ===========  ===========  ===================  ===================
+period   offset, tt,  offset,      offset_injected,     offset_injected,
+         sample 2     ff_hot,      ss_cold, -10 mV      ss_cold, -10 mV
+                      sample 3     and +10 mV           and +10 mV, hold
+                                                        started
+=======  ===========  ===========  ===================  ===================
+0        314.45 uV    11.37 uV     1553.79 uV           16.21 uV
+1        5.61 uV      26.90 uV     292.56 uV            16.64 uV
+2        9.57 uV      27.46 uV     56.22 uV             16.75 uV
+3        10.31 uV     27.50 uV     0.93 uV              16.77 uV
+4        10.34 uV     27.51 uV     12.44 uV             16.77 uV
+5        10.33 uV     27.47 uV     15.71 uV             16.81 uV
+6        10.35 uV     27.51 uV     16.52 uV             16.79 uV
+7                                  16.75 uV
+8                                  16.80 uV
+=======  ===========  ===========  ===================  ===================
+
+The slow part of the start is amplifier B's hold, which the operating point
+leaves undriven and the long form starts at VCM. With the injected offsets at
+ss_cold, where the sub-path works near the end of its range, the error then
+falls only about fourfold a period, and even the long form of
+offset_injected reads some 0.7 uV below the value that it approaches by
+period 8.
+
+The short form of offset_injected first runs a 1 ns transient, whose
+operating point has amplifier A auto-zeroing, and starts B's hold at A's hold
+voltages through alterparam and reset. Both nulling amplifiers carry the same
+injected offset and no mismatch, so B starts next to its settled state, and
+the bench then settles for 2 periods and averages periods 2 and 3.
+
+The short form of offset keeps B's hold at VCM, settles for 3 periods and
+averages periods 3 and 4. With mismatch, A's hold is not always the better
+start for B. The hold start with 2 settle periods moved vos_mod_uv at ss_cold
+sample 1 from 3.349 to 3.681 uV (--out build/scratch/off_ic_ss2), and a run
+of that form with `wrdata` showed why. Before period 0 it read 568 uV against
+256 uV with B at VCM, and periods 2 to 4 read 3.94, 3.44 and 3.39 uV.
+
+Two earlier tries moved figures too far. Offset with 2 settle periods and B
+at VCM moved vos_mod_uv at tt sample 2 from 10.346 to 9.880 uV, over the
+tenth of the margin, and offset_injected with 3 settle periods and B at VCM
+moved vos_uv at ss_cold, -10 mV and +10 mV, from 7.175 to 1.975 uV and
+vos_mod_uv from 16.189 to 5.842 uV.
+
+Both short forms also raise the step limit to 200 ns, tenfold the long
+form's, so the pairs below are also the convergence check of that limit. With
+the 200 ns limit alone, and 5 settle periods, offset read vos_mod_uv of
+27.577 uV at ff_hot sample 3 and 10.285 uV at tt sample 2.
+
+The offset pairs are listed in the following table. The tenth of the margin
+is 4.07 uV for offset and 0.45 uV for offset_modulator.
+
+=================  ===========  ==========  ==========  =========  ============  ============
+run                figure       long form   short form  moved by   iterations    CPU time
+=================  ===========  ==========  ==========  =========  ============  ============
+ff_hot, sample 1   vos_mod_uv   2.3773      2.4347      +0.057     19830, 10792  85.1, 67.2 s
+ff_hot, sample 2   vos_mod_uv   11.3636     11.4743     +0.111     18232, 10509  75.6, 58.8 s
+ff_hot, sample 3   vos_mod_uv   27.4912     27.6357     +0.145     18392, 10708  83.7, 62.9 s
+ff_hot, sample 3   vos_uv       9.3384      9.4292      +0.091
+tt, sample 1       vos_mod_uv   3.4408      3.3745      -0.066     not kept      not kept
+tt, sample 2       vos_mod_uv   10.346      10.274      -0.072     19474, 11667  96.9, 70.8 s
+tt, sample 2       vos_uv       3.3200      3.2985      -0.022
+ss_cold, sample 1  vos_mod_uv   3.3493      3.3743      +0.025     19699, 11639  107.3, 72.8 s
+ss_cold, sample 2  vos_mod_uv   8.4491      8.2930      -0.156     19928, 11783  109.4, 58.5 s
+=================  ===========  ==========  ==========  =========  ============  ============
+
+The CPU times of these short runs were taken while the machine was busier
+than for the long ones, so the iterations give the fairer ratio of about 0.58.
+
+The long form at tt sample 1 is the baseline run of commit 6a34573, whose
+circuit is that of 0f30872, made with
+`signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 2`,
+which kept no `rusage` lines. The long form at tt sample 2 came from the
+run.sp of an earlier short run with the long form's parameters and `wrdata`
+added, run by ngspice alone with signoff's start-up file, and reads as the
+baseline. The settling runs were made the same way.
+
+The offset_injected pairs are listed in the following table. The tenth of the
+margin is 4.28 uV for offset_injected, 3.35 uV for offset_injected_modulator
+and 3.96 uV for offset_injected_budget, which reads the -4 mV cases. The long
+form at tt is the baseline run of commit 6a34573 made with
+`signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`,
+which kept no `rusage` lines.
+
+===========================  ===========  ==========  ==========  =========  ============  ============
+run                          figure       long form   short form  moved by   iterations    CPU time
+===========================  ===========  ==========  ==========  =========  ============  ============
+ss_cold, -10 mV and +10 mV   vos_uv       7.1748      7.5018      +0.327     20300, 9734   112.5, 36.8 s
+ss_cold, -10 mV and +10 mV   vos_mod_uv   16.189      16.846      +0.657
+ff_hot, -10 mV and -10 mV    vos_uv       6.7561      6.7563      +0.000     19013, 9056   74.1, 29.0 s
+ff_hot, -10 mV and -10 mV    vos_mod_uv   16.5125     16.492      -0.020
+ff_hot, -4 mV and -4 mV      vos_uv       4.4932      4.5931      +0.100     19766, 8804   90.7, 25.5 s
+ff_hot, -4 mV and -4 mV      vos_mod_uv   10.371      10.581      +0.210
+tt, +10 mV and +10 mV        vos_uv       1.3485      1.3207      -0.028     not kept      not kept
+tt, +10 mV and +10 mV        vos_mod_uv   0.5578      0.6082      +0.050
+===========================  ===========  ==========  ==========  =========  ============  ============
+
+At ss_cold the short form moves toward the value that the long form
+approaches by period 8, and lies within 0.05 uV of it. The form with 5
+settle periods and B's hold started at VCM read vos_uv of 7.1779 uV and
+vos_mod_uv of 16.200 uV there, and vos_mod_uv of 16.492 and 10.582 uV at
+ff_hot and 0.6344 uV at tt.
+
+The commands were
+
+.. code-block:: sh
+
+   signoff sim build/scratch/long.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_long_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner ff_hot --samples 3 -j 1 --out build/scratch/off_short3_ff3
+   signoff sim signoff/mote_nuller.toml offset --corner tt --samples 2 -j 1 --out build/scratch/off_short3_tt2
+   signoff sim build/scratch/long.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_long_ss2
+   signoff sim signoff/mote_nuller.toml offset --corner ss_cold --samples 2 -j 1 --out build/scratch/off_short3_ss2
+   signoff sim build/scratch/long.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_long_CORNER_M_N
+   signoff sim signoff/mote_nuller.toml offset_injected --corner CORNER --at vos_main=M --at vos_null=N -j 1 --out build/scratch/inj_ic_CORNER_M_N
+
+6.3 The precharge_swapped fault
+-------------------------------
+
+The planted fault precharge_swapped was applied to a copy of the project
+under build/faultcopy/, which was built with
+`make layout injected PYTHON_EXE=/opt/eda/bin/python3`. Each sign case of
+offset_injected was then run alone at tt, both in the copy and in the
+unchanged project, with a first short form of the deck that settled for 3
+periods, and with commands of the form
+`signoff sim signoff/mote_nuller.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01 -j 1 --out build/scratch/fault_0.01_0.01`.
+The figures are listed in the following table.
+
+=================  ==========================  ==========================
+vos_main,          with the fault              without the fault
+vos_null           vos_uv, vx_uv, vos_mod_uv   vos_uv, vx_uv, vos_mod_uv
+=================  ==========================  ==========================
++10 mV, +10 mV     214.46, -207.20, 433.19     1.066, 1.343, 1.118
++10 mV, -10 mV     216.09, -208.89, 435.23     0.665, 0.839, 0.704
+-10 mV, +10 mV     219.62, 212.32, 442.14      3.844, 3.543, 9.547
+-10 mV, -10 mV     218.37, 210.99, 440.88      2.689, 2.309, 8.448
+=================  ==========================  ==========================
+
+Under the fault the residual follows the sign of vos_main and is about 2.1%
+of it, whatever the sign of vos_null. Every case reads about 9 times the
+50 uV of offset_injected_modulator, so one case at one corner catches the
+fault. The lowest reading is 433.19 uV at +10 mV and +10 mV. In the same
+case under the fault, the long form read 432.79 uV
+(`signoff sim build/scratch/long.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`
+in the copy) and the committed deck 432.78 uV, with vos_uv at 214.25 uV.
