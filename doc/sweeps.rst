@@ -587,3 +587,42 @@ fault. The lowest reading is 433.19 uV at +10 mV and +10 mV. In the same
 case under the fault, the long form read 432.79 uV
 (`signoff sim build/scratch/long.toml offset_injected --corner tt --at vos_main=0.01 --at vos_null=0.01`
 in the copy) and the committed deck 432.78 uV, with vos_uv at 214.25 uV.
+
+The fault is aimed at the project row handover_precharge, which holds
+offset_injected.vos_mod_uv to 50 uV in the +10 mV and +10 mV case at tt. That
+case is one of the sixteen runs of offset_injected_modulator, so the row costs
+no run of its own, and the fault reruns one offset_injected run in place of
+twelve.
+
+6.4 Drift
+---------
+
+The drift bench runs the offset loop twice, at -20 C and 85 C, with 4 mV in
+series with the main and nulling pairs. It takes the offset bench's short form
+(three settle periods, 200 ns step limit). The pair at tt is listed in the
+following table. The long form is the deck of commit 0f30872 in the baseline
+run `signoff sim signoff/mote_nuller.toml drift --corner tt`, and the short
+form was run through a copy of the configuration that names the short deck.
+The tenth of the stretch row's margin is 0.009 uV/C.
+
+=================  ===========  ===========  ==========
+figure             long form    short form   moved by
+=================  ===========  ===========  ==========
+uv_per_c           0.0026688    0.0032435    +0.00058
+vos_cold_uv        -1.9823      -2.0261      -0.044
+vos_hot_uv         -1.7021      -1.6856      +0.017
+user CPU time      273 s        202 s
+=================  ===========  ===========  ==========
+
+Both CPU times are those of the whole `signoff sim` call, with about a minute
+of extraction and LVS, on a shared machine. The short form at its two
+temperatures took 6281 time points, 1529 of them rejected, and 23295
+transient iterations. Matrix loading took 83 s of its 129 s of transient
+analysis, so the extracted core's device count sets the cost.
+
+The subpath_pulse bench was tried the same way at tt, with a 100 ns step
+limit, and with 3 settle periods in place of 5 before the pulses. Its
+figures (vos_uv 0.553, peak_uv 491.7, settle_periods 2) did not move, but the
+CPU time fell only from about 498 s to 417 s, because its 20 pulse periods
+and 6 recovery periods hold about 20,000 time points that the step limit does
+not set. The bench is kept as it was.
