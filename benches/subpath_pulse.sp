@@ -11,13 +11,15 @@ subpath_pulse: osota offset after pulses at the sub-path nodes
 * the pulses land on a standing correction and not on a balanced circuit.
 .param vos_main=0.01 vos_null=-0.01
 
-.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n
+* Steps of up to 100 ns left every figure within 0.002 uV of 20 ns steps
+* (mote-nuller long runs, section 6).
+.param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tstep=20n tmax=100n
 .param npre=5 nrec=6 twidth=200n band=5u
 .param tfirst={3.5*tclk-tgap}
 .param tstart={11.5*tclk+npre*tper}
 .param tlast={tstart+19.27*tper+twidth+2*tedge}
 .param tavg={tstart+(20+nrec)*tper} tstop={tavg+2*tper}
-.csparam tstep={tstep} tper={tper} tavg={tavg} tstop={tstop} tlast={tlast}
+.csparam tstep={tstep} tmax={tmax} tper={tper} tavg={tavg} tstop={tstop} tlast={tlast}
 .csparam tpre={tstart-2*tper} tstart={tstart} nrec={nrec} band={band}
 .param ihold=3u ihn=1.5u
 
@@ -93,7 +95,7 @@ cload   outp   outn   3p
 
 .control
 save outp outn hmp hmn bhp bhn
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 $&tmax
 let vod = v(outp)-v(outn)
 let vhm = v(hmp)-v(hmn)
 let vbh = v(bhp)-v(bhn)
@@ -141,6 +143,7 @@ echo "chn_mv = $&chn_mv"
 let peak_uv = error_peak
 echo "peak_uv = $&peak_uv"
 echo "settle_periods = $&settle_periods"
+rusage all
 .endc
 
 .end

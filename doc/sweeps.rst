@@ -620,9 +620,24 @@ temperatures took 6281 time points, 1529 of them rejected, and 23295
 transient iterations. Matrix loading took 83 s of its 129 s of transient
 analysis, so the extracted core's device count sets the cost.
 
-The subpath_pulse bench was tried the same way at tt, with a 100 ns step
-limit, and with 3 settle periods in place of 5 before the pulses. Its
-figures (vos_uv 0.553, peak_uv 491.7, settle_periods 2) did not move, but the
-CPU time fell only from about 498 s to 417 s, because its 20 pulse periods
-and 6 recovery periods hold about 20,000 time points that the step limit does
-not set. The bench is kept as it was.
+The subpath_pulse bench was tried the same way at tt. The pair is listed in
+the following table. The long form is the deck of commit 0f30872 in the
+baseline run `signoff sim signoff/mote_nuller.toml subpath_pulse --corner tt`.
+Three settle periods before the pulses in place of five left the rows'
+figures as they were but not vpre_uv (82 uV, the mean before the first
+pulse), and saved no time, so the bench keeps five and takes only the 100 ns
+step limit.
+
+=================  ===========  =============  ==============
+figure             long form    100 ns steps   and 3 periods
+=================  ===========  =============  ==============
+vos_uv             0.55151      0.55344        0.55327
+vpre_uv            0.67504      0.67503        81.987
+peak_uv            491.66       491.7          491.7
+settle_periods     2            2              2
+time points                     20599          19438
+user CPU time      498 s        417 s          424 s
+=================  ===========  =============  ==============
+
+Its 20 pulse periods and 6 recovery periods hold about 20,000 time points
+that the step limit does not set, so the saving is small.
