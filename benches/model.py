@@ -160,8 +160,12 @@ def main():
     print(f"model_simulation_cpu_s = {simulation_seconds():.1f}")
     for name, seconds in COSTS.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    # A spread voids the SNDR figure alone, so that its rows fail for want of
+    # it while the density keeps its own.
     if moved >= SPREAD_LIMIT_DB:
-        sys.exit(f"model: the records spread by {moved:.2f} dB, so none is long enough")
+        print(f"model: the records spread by {moved:.2f} dB, so none is long enough; sndr_db is not given",
+              file=sys.stderr)
+        return
     _, lowest = worst(figures)
     print(f"sndr_db = {lowest:.2f}")
 
