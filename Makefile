@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine sine_model mismatch crossings modulator_drawn plots clean
+        sine sine_model mismatch crossings merged merged_check plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -49,14 +49,23 @@ crossings: setup
 	$(SIGNOFF) sim $(SWEEPS) ota_ac null_ac int2_ac dac_dc comparator offset offset_injected op_check \
 	  --corner ss_cold,ff_lowv_hot,ss_lowrc,ff_highrc --samples 0 --out build/sweeps/crossings
 
-# The modulator bench on the extracted osota, at tt and the three DC inputs
-modulator_drawn: setup
-	@test -f build/layout/osota.gds || $(MAKE) layout
-	mkdir -p build/sweeps
-	sed 's/ mote_nuller_named$$/ mote_nuller_drawn/' benches/modulator.sp > build/sweeps/modulator_drawn.sp
-	grep -q ' mote_nuller_drawn$$' build/sweeps/modulator_drawn.sp
-	$(SIGNOFF) sim sweeps/drawn.toml modulator --corner tt --at vin=-0.45,0,0.45 -j 3 \
-	  --out build/sweeps/modulator_drawn
+# The benches that feed osota's rows at tt, on Magic's netlist of osota and
+# on the merged one that the sign-off simulates (doc/sweeps.rst, section 5)
+MERGED  := build/layout/osota_merged.spice
+CHECKED := build/sweeps/merged_check
+
+merged_check: setup
+	@test -f $(MERGED) || $(MAKE) layout
+	@set -e; for netlist in magic merged; do \
+	  define=; if [ $$netlist = merged ]; then define="-D netlist=$(MERGED)"; fi; \
+	  echo "== $$netlist"; \
+	  $(SIGNOFF) sim sweeps/drawn.toml offset ota_ac --corner tt --samples 0 $$define \
+	    --out $(CHECKED)/$${netlist}_blocks; \
+	  $(SIGNOFF) sim sweeps/drawn.toml offset_injected --corner tt --at vos_main=-0.01 --at vos_null=-0.01 $$define \
+	    --out $(CHECKED)/$${netlist}_injected; \
+	  $(SIGNOFF) sim sweeps/drawn.toml modulator --corner tt --at vin=0.45 $$define \
+	    --out $(CHECKED)/$${netlist}_modulator; \
+	done
 
 # The datasheet plots run their benches under build/plots/ instead, three at a
 # time, and record their figures in doc/plots/datasheet_plots.txt.
@@ -74,6 +83,19 @@ layout:
 	$(PYTHON_EXE) layout/osota.py --out build/layout
 	@mkdir -p build/layout/lvs
 	@for cell in $(DRAWN); do sed '/^cw/d; /^cbp/d' spice/$$cell.spice > build/layout/lvs/$$cell.spice; done
+	$(MAKE) merged
+
+# The sign-off simulates osota from Magic's netlist with its parallel fingers
+# merged, which runs in under half the time. A layout that fails LVS leaves no
+# netlist behind, so that the simulations fail as well, but the build goes on
+# for the planted layout fault, which LVS must then catch.
+merged:
+	@rm -f build/extracted/osota.spice $(MERGED)
+	@if $(SIGNOFF) extract sweeps/drawn.toml osota; then \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/osota.spice $(MERGED); \
+	else \
+	  echo "merged: osota's layout does not match its schematic, so there is no merged netlist"; \
+	fi
 
 # ---- Decimator ----------------------------------------------------------------
 # Both commands also run inside the sign-off of signoff/mote_nuller.toml.
