@@ -3,10 +3,6 @@ gating: first integrator under a fixed DAC pattern
 * gating.sp    gating residual of the ping-pong nulling pair
 * ------------------------------------------------------------------------------
 
-* osota's schematic (osota_named), because the extracted core makes a run
-* about five times longer
-.include benches/osota_injected.spice
-
 .param vdd=1.8 vcm=0.9 vin=0.45 ph_shift=0
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tdac=17n
 .param rtol=1e-4 tmax=5n hold_l=277
@@ -152,7 +148,7 @@ xrinp   inp  sp  0  sky130_fd_pr__res_high_po  w=1     l=306.6
 xrinn   inn  sn  0  sky130_fd_pr__res_high_po  w=1     l=306.6
 xci1p   sp   o1n    sky130_fd_pr__cap_mim_m3_1 w=80.55 l=80.55
 xci1n   sn   o1p    sky130_fd_pr__cap_mim_m3_1 w=80.55 l=80.55
-xosota  sp sn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota_named
+xosota  sp sn o1p o1n ph1 ph2 vcm ib_main ib_nulla ib_nullb vdd 0  osota
 xdac    dq_b dqb_b vrefp vrefn sn sp vdd 0  dac
 
 cw_sp   sp   0  60f

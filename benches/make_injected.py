@@ -11,11 +11,11 @@ testbench can drive them with its own sources. osota_probed brings the same
 nodes out without the sources, and takes the main OTA's auxiliary inputs
 from ports of their own (MAUXP, MAUXN) in place of HMP and HMN, so that a
 testbench can break the sub-path loop between Chm and the auxiliary pair.
-osota_named is the schematic as it stands, for testbenches that name its
-devices, which an extracted osota renumbers, and mote_nuller_named is the
-modulator built on it, for the long transient testbenches, with ammeters
-(vkickp, vkickn) in front of osota's inputs. mote_nuller_drawn is the same
-modulator on osota itself, which a sign-off netlist gives as extracted.
+osota_named is the schematic as it stands, for the testbenches that name
+its devices (noise and op_check), which an extracted osota renumbers.
+mote_nuller_drawn is the modulator on osota itself, which the sign-off
+netlist gives as extracted, with ammeters (vkickp, vkickn) in front of
+osota's inputs, for the long transient testbenches.
 """
 
 import argparse
@@ -135,7 +135,7 @@ def probed_nodes_present(body):
         raise NetlistError("sub-path nodes missing: " + " ".join(missing))
 
 
-def modulator_body(text, name="mote_nuller_named", core="osota_named"):
+def modulator_body(text, name="mote_nuller_drawn", core="osota"):
     """The modulator's lines as subcircuit name, with its osota instance on core."""
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", "mote_nuller"]]
@@ -207,16 +207,10 @@ def generate(text, modulator=None):
     lines += [".ends osota_named", ""]
     if modulator is not None:
         lines += [
-            "* ---- the modulator on osota_named " + "-" * 43,
-            "",
-        ]
-        lines += modulator_body(modulator)
-        lines += [
-            "",
             "* ---- the modulator on osota as the netlist gives it " + "-" * 26,
             "",
         ]
-        lines += modulator_body(modulator, "mote_nuller_drawn", "osota")
+        lines += modulator_body(modulator)
         lines += [""]
     return "\n".join(lines)
 

@@ -3,9 +3,7 @@ modulator: whole mote_nuller from 0 V under a supply ramp
 * modulator.sp    whole modulator on transistors
 * ------------------------------------------------------------------------------
 
-* The modulator runs on osota's schematic (osota_named), because the extracted
-* core makes a run about five times longer. The offset benches run on the
-* extracted core.
+* osota as the sign-off netlist gives it, extracted from its layout
 .include benches/osota_injected.spice
 
 .param vin=0 ph_shift=0
@@ -46,7 +44,8 @@ rph2    ph2_s  ph2  1k
 * each clock edge, and no source marks that edge. A 14 ns step across it left
 * the latch at its metastable point, both outputs low, for a whole half cycle.
 * Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the steps
-* short there, for 1.5 times the run time.
+* short there. A grid after the rising edges only saved a fifth of the run
+* time but moved the peak second-integrator swing by 27 mV, so both edges keep it.
 vgrid   grid   0  pwl(0n 0 9n 0 12n 0 15n 0 18n 0 21n 0 24n 0 27n 0 30n 0 {tclk/2} 0) r=0
 rgrid   grid   0  1meg
 
@@ -55,13 +54,13 @@ vprobe_vin  probe_vin  0  {vin}
 rprobe_vin  probe_vin  0  1meg
 
 * ---- Modulator and its loads -------------------------------------------------------------
-xdut    vdd 0 inp inn vcm vrefp vrefn iref clk ph1 ph2 dout doutb  mote_nuller_named
+xdut    vdd 0 inp inn vcm vrefp vrefn iref clk ph1 ph2 dout doutb  mote_nuller_drawn
 cdout   dout  0  20f
 cdoutb  doutb 0  20f
 
 * ---- Solver ---------------------------------------------------------------------------------
-* KLU and a 2e-3 tolerance hold a run near 5 CPU minutes. Tighter tolerances
-* cost more and move the densities by a few thousandths.
+* Tighter tolerances than 2e-3 cost more and move the densities by a few
+* thousandths.
 .options klu reltol=2e-3 abstol=1e-10
 
 .control

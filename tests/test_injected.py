@@ -31,11 +31,13 @@ def test_committed_output_is_current():
     assert OUTPUT.read_text() == make_injected.generate(SOURCE.read_text(), MODULATOR.read_text())
 
 
-def test_named_modulator_uses_the_named_osota():
+def test_modulator_uses_the_netlist_osota():
     text = make_injected.generate(SOURCE.read_text(), MODULATOR.read_text())
-    modulator = text.split(".subckt mote_nuller_named ")[1].split(".ends mote_nuller_named")[0]
+    assert "mote_nuller_named" not in text
+    modulator = text.split(".subckt mote_nuller_drawn ")[1].split(".ends mote_nuller_drawn")[0]
     instances = [line.split()[-1] for line in modulator.splitlines() if line.startswith("xosota")]
-    assert instances == ["osota_named"]
+    assert instances == ["osota"]
+    assert "vkickp  sp   sp_kick  0" in modulator
 
 
 @pytest.mark.parametrize("change", [
