@@ -6,10 +6,11 @@
 
 Magic lists every finger as a transistor of its own. Fingers on the same
 drain and source nets (in either order), gate, bulk, model, length and
-finger width become one transistor with nf fingers, the summed width and
-the summed ad, as, pd and ps, each taken on the merged device's own drain
-and source side. Every other line, capacitors and resistors included, is
-written as it stands.
+width become one instance of that finger with m copies, whose ad, as, pd
+and ps are the fingers' mean, each taken on the merged device's own drain
+and source side. The kit's mult takes the same count, so that the one
+mismatch draw of the copies has the spread of their whole area. Every
+other line, capacitors and resistors included, is written as it stands.
 """
 
 import argparse
@@ -127,9 +128,11 @@ def merged(body):
             lines.append(item)
             continue
         group = groups[item]
-        lines.append("%s %s %s w=%.9g l=%.9g nf=%d ad=%.9g as=%.9g pd=%.9g ps=%.9g"
-                     % (group["name"], " ".join(group["nets"]), group["model"], group["w"], group["l"],
-                        group["nf"], group["ad"], group["as"], group["pd"], group["ps"]))
+        count = group["nf"]
+        lines.append("%s %s %s w=%.9g l=%.9g ad=%.9g as=%.9g pd=%.9g ps=%.9g m=%d mult=%d"
+                     % (group["name"], " ".join(group["nets"]), group["model"], group["w"] / count, group["l"],
+                        group["ad"] / count, group["as"] / count, group["pd"] / count, group["ps"] / count,
+                        count, count))
     before = sum(groups[key]["nf"] for key in order)
     return lines, before, len(order)
 

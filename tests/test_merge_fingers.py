@@ -26,7 +26,7 @@ def devices(text):
             continue
         nets = [word for word in words[1:] if "=" not in word]
         sizes = {key: merge_fingers.number(value) for key, value in (word.split("=") for word in words if "=" in word)}
-        table[words[0]] = (nets[:4], nets[4], sizes, int(sizes.get("nf", 1)))
+        table[words[0]] = (nets[:4], nets[4], sizes, int(sizes.get("m", 1)))
     return table
 
 
@@ -44,26 +44,27 @@ def test_fingers_become_one_device_each(merged):
 
 
 def test_turned_finger_adds_to_the_right_side(merged):
-    nets, model, sizes, nf = devices(merged)["X0"]
+    nets, model, sizes, copies = devices(merged)["X0"]
     assert nets == ["xmain_fa", "INP", "xmain_tail", "VSS"]
-    assert nf == 3
-    assert sizes["w"] == pytest.approx(12)
-    assert sizes["l"] == pytest.approx(1)
-    assert (sizes["ad"], sizes["as"]) == pytest.approx((1.74, 0.87))
-    assert (sizes["pd"], sizes["ps"]) == pytest.approx((13.74, 6.87))
+    assert copies == 3
+    assert sizes["mult"] == 3
+    assert (sizes["w"], sizes["l"]) == pytest.approx((4, 1))
+    assert (sizes["ad"], sizes["as"]) == pytest.approx((0.58, 0.29))
+    assert (sizes["pd"], sizes["ps"]) == pytest.approx((4.58, 2.29))
 
 
-@pytest.mark.parametrize("name, nf, width", [("X2", 2, 8), ("X5", 1, 4), ("X6", 1, 5), ("X7", 1, 2.5), ("X8", 2, 10)])
-def test_widths_and_finger_counts(merged, name, nf, width):
-    _, _, sizes, fingers = devices(merged)[name]
-    assert fingers == nf
+@pytest.mark.parametrize("name, copies, width", [("X2", 2, 4), ("X5", 1, 4), ("X6", 1, 5), ("X7", 1, 2.5), ("X8", 2, 5)])
+def test_widths_and_copies(merged, name, copies, width):
+    _, _, sizes, count = devices(merged)[name]
+    assert count == copies
+    assert sizes["mult"] == copies
     assert sizes["w"] == pytest.approx(width)
 
 
 def test_kilo_suffix_is_read(merged):
     _, _, sizes, _ = devices(merged)["X8"]
-    assert sizes["as"] == pytest.approx(226.3566)
-    assert (sizes["pd"], sizes["ps"]) == pytest.approx((21.16, 1692.74))
+    assert (sizes["ad"], sizes["as"]) == pytest.approx((1.45, 113.1783))
+    assert (sizes["pd"], sizes["ps"]) == pytest.approx((10.58, 846.37))
 
 
 def test_total_width_is_kept_for_every_gate_and_model(merged):
@@ -71,7 +72,18 @@ def test_total_width_is_kept_for_every_gate_and_model(merged):
         sums = {}
         for nets, model, sizes, _ in devices(text).values():
             key = (nets[1], model, sizes["l"])
-            sums[key] = sums.get(key, 0) + sizes["w"]
+            sums[key] = sums.get(key, 0) + sizes["w"] * sizes.get("m", 1)
+        return sums
+    assert totals(merged) == pytest.approx(totals(CASE.read_text()))
+
+
+def test_junction_areas_and_perimeters_are_kept(merged):
+    def totals(text):
+        sums = [0.0, 0.0]
+        for _, _, sizes, _ in devices(text).values():
+            count = sizes.get("m", 1)
+            sums[0] += (sizes["ad"] + sizes["as"]) * count
+            sums[1] += (sizes["pd"] + sizes["ps"]) * count
         return sums
     assert totals(merged) == pytest.approx(totals(CASE.read_text()))
 
