@@ -44,8 +44,9 @@ rph2    ph2_s  ph2  1k
 * each clock edge, and no source marks that edge. A 14 ns step across it left
 * the latch at its metastable point, both outputs low, for a whole half cycle.
 * Breakpoints every 3 ns from 9 to 30 ns after each clock edge keep the steps
-* short there. A grid after the rising edges only saved a fifth of the run
-* time but moved the peak second-integrator swing by 27 mV, so both edges keep it.
+* short there. A grid after the rising edges only saved a quarter of the
+* run time but moved the peak second-integrator swing by 27 mV, so both edges
+* keep it.
 vgrid   grid   0  pwl(0n 0 9n 0 12n 0 15n 0 18n 0 21n 0 24n 0 27n 0 30n 0 {tclk/2} 0) r=0
 rgrid   grid   0  1meg
 

@@ -173,10 +173,11 @@ The drawn core also carries its DRC (no marker from KLayout or Magic), its
 LVS (570 devices and 12 ports match) and the ugf row again, in its own
 configuration, and ends SIGNOFF PASS there.
 
-The modulator bench was also run on the extracted core at tt outside CI
-(make modulator_drawn). It agrees with the schematic copy on density and
-power, and reads the handover kick at up to 32.4 uV (doc/sweeps.rst,
-section 4).
+The modulator and gating benches have since moved onto the extracted core,
+from Magic's netlist with its parallel fingers merged. At tt the modulator
+agrees with the schematic copy on density and power, and reads the handover
+kick at 12.1 uV (+0.45 V) and 16.6 uV (0 V). gating_0p45 reads 13.14 uV in
+its first alignment (doc/sweeps.rst, section 5).
 
 Note that the agreement figure is the transistors' ones-density less the
 model's over 512 clocks, so one decision of difference reads 0.00195. The
@@ -390,6 +391,6 @@ sndr                    72.65 dB at tt and 70.78 dB at ff_hot against 74 dB (mod
 handover_kick           15.1 uV at tt and +0.45 V against 4 uV (schematic)
 correction_range        about +/-12 mV at ss_cold against the +/-20 mV of the plan
 sine_convergence        the transistor sine figures move with the solver tolerance
-modulator_extracted     the modulator and gating rows run on osota's schematic copy, and the
-                        extracted core reads the handover kick at up to 32.4 uV
+modulator_cost          the modulator and gating benches take about 9.5 and 2.8 minutes a run
+                        on the extracted core, against about 4 and 1.5 aimed at
 ======================  =====================================================================

@@ -87,13 +87,16 @@ Two configurations are signed. signoff/osota.toml holds the drawn core: DRC,
 LVS, the main-path UGF on its extracted netlist, and the wiring balance of
 its differential pairs. signoff/mote_nuller.toml holds the whole modulator,
 and there osota is simulated as extracted by Magic from its layout (wiring
-capacitance, no estimated loads). Five benches build on osota's blocks
-rather than on osota. null_ac simulates a nulling amplifier's schematic.
+capacitance, no estimated loads). Both configurations take Magic's netlist
+with its parallel fingers merged into copies of one finger
+(layout/merge_fingers.py, `make merged`). Without mismatch it simulates as
+Magic's own, keeps every capacitor and runs in under half the time. The
+long transients gating and modulator run on this netlist too. Three benches
+build on osota's blocks rather than on osota. null_ac simulates a nulling
+amplifier's schematic.
 noise and op_check name devices, which the extracted netlist renumbers, so
 they take osota_named, the schematic with its blocks and their estimated
-wire loads. The long transients gating and modulator take osota_named too,
-because on the extracted core a modulator run took over 25 CPU minutes
-against about 5, which would take CI far past its 30 minutes (an open item). The benches that need offsets in series with the input pairs
+wire loads. The benches that need offsets in series with the input pairs
 (offset_injected, subpath_pulse, subpath_ac and drift) run through
 benches/run_injected.py, which makes those copies from the extracted osota at
 device level.
@@ -227,7 +230,8 @@ make crossings     # each block's shortest bench at the crossings of the ranges
 make sine          # the transistor modulator on a coherent sine, -6 and -12 dBFS
 make sine_model    # the -6 dBFS record at reltol 2e-3 against the model
 make plots         # the datasheet's loop-gain, model-spectrum and density plots
-make modulator_drawn  # the modulator bench on the extracted osota at tt
+make merged        # Magic's netlist of osota with its fingers merged, which make layout also writes
+make merged_check  # offset, offset_injected, ota_ac and modulator at tt on both netlists of osota
 signoff sim signoff/mote_nuller.toml model --corner tt   # the model's SNDR at one corner
 make decimator     # the sinc3 decimator's self-checking testbench in Icarus
 make decimator_flow  # the decimator through the stock OpenROAD flow on sky130hd
@@ -260,21 +264,27 @@ All are rounded.
 | subpath_ac       | extracted | about 80 s     | 6                        |
 | op_check         | schematic | not timed      | 3                        |
 | noise            | schematic | 15 to 40 s     | 3                        |
-| offset           | extracted | about 2.5 min  | 24                       |
-| offset_injected  | extracted | about 2.5 min  | 24, and 12 for the fault |
+| offset           | extracted | about 45 s     | 24                       |
+| offset_injected  | extracted | about 45 s     | 24, and 12 for the fault |
 | drift            | extracted | about 4.5 min  | 3                        |
 | comparator       | none      | about 93 s     | 27                       |
-| gating           | schematic | about 95 s     | 8                        |
+| gating           | extracted | about 2.8 min  | 8                        |
 | subpath_pulse    | extracted | about 8.7 min  | 3                        |
-| modulator        | schematic | about 7.7 min  | 5                        |
+| modulator        | extracted | about 9.5 min  | 5                        |
 | model            | extracted | about 6 min    | 3                        |
-| agreement        | both      | about 13 min   | 9, and 9 for the fault   |
-
-The model row is the model bench's own model_cpu_s in the sign-off of
-4ea1948 (354 s at tt). The agreement row was not timed; it is estimated as
-one modulator run plus the block benches that the model reads.
+| agreement        | extracted | about 15 min   | 9, and 9 for the fault   |
 | decimator_sim    | none      | about 1 s      | 1                        |
 | decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
+
+The offset, offset_injected, gating and modulator rows are ngspice's own
+time on the merged extracted core, from single runs at tt beside other
+simulations. On Magic's own netlist the same runs took 132 s, 98 s, 356 s
+and 1370 s, and gating and modulator took 133 s and 464 s on the schematic
+copy that they ran on before (doc/sweeps.rst, section 5). subpath_ac,
+subpath_pulse and drift were timed on Magic's netlist and run faster now. The model row is the model bench's own
+model_cpu_s in the sign-off of 4ea1948 (354 s at tt). The agreement row was
+not timed; it is estimated as one modulator run plus the block benches that
+the model reads.
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
@@ -310,10 +320,12 @@ reason and best figure, and CI prints that list. These are listed below.
   2e-3 and 71.5 dB at 2e-4, and -12 dBFS moves by 2.9 dB between them
   (sine_convergence). On the same -6 dBFS record the model gives 69.7 to
   74.4 dB over 8 noise seeds (doc/sweeps.rst, section 3).
-- The modulator and gating benches run on osota's schematic copy
-  (modulator_extracted). make modulator_drawn runs the modulator bench on
-  the extracted core at tt. It agrees on density and power, and reads the
-  handover kick at up to 32.4 uV (doc/sweeps.rst, section 4).
+- The modulator and gating benches now run on the extracted core, where a
+  modulator run takes about 9.5 CPU minutes and a gating run 2.8, against
+  7.7 and 2.2 on the schematic copy and the 4 and 1.5 aimed at. The offset
+  benches run three and two times faster there, so a whole sign-off costs
+  less than before, but the modulator's runs still bound CI's wall time
+  (modulator_cost, doc/sweeps.rst, section 5).
 
 The datasheet, doc/datasheet.rst, carries the same figures as the tables of
 section 2, with each row's margin and source. Design failures met while
