@@ -272,7 +272,7 @@ All are rounded.
 | subpath_pulse    | extracted | about 8.7 min  | 3                        |
 | modulator        | extracted | about 9.5 min  | 5                        |
 | model            | extracted | about 6 min    | 3                        |
-| agreement        | extracted | about 15 min   | 9, and 9 for the fault   |
+| agreement        | extracted | about 13.5 min | 9, and 9 for the fault   |
 | decimator_sim    | none      | about 1 s      | 1                        |
 | decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
 
@@ -282,9 +282,10 @@ simulations. On Magic's own netlist the same runs took 132 s, 98 s, 356 s
 and 1370 s, and gating and modulator took 133 s and 464 s on the schematic
 copy that they ran on before (doc/sweeps.rst, section 5). subpath_ac,
 subpath_pulse and drift were timed on Magic's netlist and run faster now. The model row is the model bench's own
-model_cpu_s in the sign-off of 4ea1948 (354 s at tt). The agreement row was
-not timed; it is estimated as one modulator run plus the block benches that
-the model reads.
+model_cpu_s in the sign-off of 4ea1948 (354 s at tt). The agreement row is
+the CPU time of `signoff sim signoff/mote_nuller.toml agreement --corner tt
+--at vin=0.45` under `/usr/bin/time`, the extraction of osota included, on
+the merged core, where it read a density gap of 0.00199.
 
 Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
 
