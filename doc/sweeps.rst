@@ -372,7 +372,11 @@ gating residual reads three times higher on the extracted core, where the
 wiring on the summing and nulling input nets is drawn rather than estimated.
 It reads the same 13.14 uV on Magic's netlist, so the merge does not cause
 it, and it stays within the 25 uV of gating_0p45. The kick reads lower at
-+0.45 V and twice as high at 0 V, within its own scatter.
++0.45 V and twice as high at 0 V, within its own scatter. The agreement
+bench, which runs the same modulator bench, reads a density gap of 0.00199 at
+tt and +0.45 V on the merged core (`signoff sim signoff/mote_nuller.toml
+agreement --corner tt --at vin=0.45`, transistors 0.74801, model 0.75),
+against its limit of 0.01.
 
 A modulator run takes about 9.5 minutes of ngspice time on the merged core,
 2.4 times less than on Magic's netlist but 1.2 times the schematic copy's,
