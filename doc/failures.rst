@@ -518,3 +518,92 @@ Each entry gives what failed, its cause and the fix.
    corners (8 samples each). The decision at 1 uV slows from 1.20 ns to
    1.76 ns at ss_cold, and the retiming gate now closes 0.52 ns before the
    reset at ff_hot with 1 ns edges (0.25 ns before).
+
+5. Sign-off cost
+================
+
+5.1 Comparator ramp held to 1 ns steps
+   The comparator bench ramped its input over 80 clocks with a 1 ns step
+   limit, about 390 time points a clock, and ran its 1 uV decisions with a
+   50 ps limit, 122,645 points and 76 s at tt in all. The threshold is now
+   bracketed by a 1 mV ramp over 8 clocks and found by a 0.1 mV ramp over 18,
+   with a 10 ns limit in the ramps and 1 ns in the timing run. Running the
+   1 mV cycles at a looser tolerance as well moved t_fixed_1mv_ns from 16.95
+   to 15.72 ns, so it was dropped. The bench takes about 21 s.
+
+5.2 Offset read before the loop had settled
+   With two settle periods in place of five, offset_modulator moved from
+   10.346 to 9.880 uV at tt, sample 2, more than a tenth of its margin,
+   because that sample still held 0.8 uV of error after its second period.
+   The bench settles for three periods and averages the next two, with steps
+   of up to 200 ns.
+
+5.3 Injected offsets settling slowly at ss_cold
+   With three settle periods and amplifier B's hold started at VCM,
+   offset_injected at ss_cold (-10 mV and +10 mV) read 1.98 uV against
+   7.17 uV, because the sub-path works near the end of its range there and
+   the error falls only about fourfold a period from 1.5 mV. A 1 ns transient
+   now reads amplifier A's auto-zeroed hold and B's hold starts there, and
+   the loop settles within two periods. The same start tried on the offset
+   bench moved ss_cold sample 1 by 0.33 uV, because mismatch makes A's hold a
+   worse start for B than VCM, so the offset bench keeps VCM.
+
+5.4 Extracted core 2.7 times slower per time point
+   Magic lists every finger as a transistor of its own, 927 against the
+   schematic's 476, each with about five internal nodes of the kit's model.
+   Time points and iterations were the same as on the schematic, so no node
+   held the step back; the cost lay in each iteration. layout/merge_fingers.py
+   now merges parallel fingers into m copies of one finger, and a 40 us
+   modulator run fell from 213 s to 89 s.
+
+5.5 Merged fingers read as one multi-finger transistor
+   A first merge wrote each group as one transistor with nf fingers. The
+   kit's model treats such a device otherwise than its fingers, and main_pm
+   at tt and 85 C moved from 68.768 to 70.445 deg. Written as m copies of the
+   finger, with mult set to the same count for the mismatch draw, the merged
+   netlist simulates exactly as Magic's without mismatch.
+
+5.6 Extraction read the project's own netlist
+   Once a cell names its own extracted netlist, signoff extract returns that
+   netlist, so the merge read its own output and stopped on nf. The merge now
+   extracts through sweeps/drawn.toml, which keeps Magic's netlist.
+
+5.7 Planted layout fault stopping the build
+   signoff extract fails when LVS fails, which stopped make layout under the
+   planted fault mim_tab_detached before the sign-off could run. make merged
+   now removes the netlists and carries on, so the simulations fail and LVS
+   catches the fault.
+
+5.8 Chaotic peak and kick figures
+   A time grid after the rising clock edges only saved a quarter of a
+   modulator run but moved v2_peak_mv by 26.6 mV and kick_uv by 18.3 uV. The
+   same two figures moved by 44.9 mV and 4.3 uV between Magic's netlist and
+   the merged one, which simulate alike. Any perturbation changes the bit
+   pattern within a few clocks, and a peak over 512 clocks moves with it. The
+   grid stays at both edges.
+
+5.9 Model reading one side of the loop
+   The passives deck measured the P-side resistors and capacitors only, so a
+   one-sided slip (the planted fault rin_length_transposed, Rin 17.5% high on
+   one side) moved the model and not the transistors, and agreement caught
+   it only through that gap, at the cost of nine whole-modulator reruns. Both
+   sides are now measured and combined by current balance at both summing
+   nodes, and the model gives 0.7305 under that slip, like the transistors'
+   0.731. The planted fault is now dac_length_transposed (both DAC resistors
+   17.5% long), which the model's own density row catches.
+
+5.10 Model bench voided by its spread check
+   Under dac_length_transposed the SNDR records at ss_cold spread by 1.23 dB,
+   and the bench's exit on its spread check left model_ones_density without
+   a figure there, an error rather than a miss. The spread check now voids
+   sndr_db alone, which leaves the sndr rows without a figure as before.
+
+5.11 Model bench using several cores
+   NumPy's BLAS started threads of its own in the model and agreement
+   benches. Both set OPENBLAS_NUM_THREADS=1.
+
+5.12 Set-up refused by Debian's pip
+   .ci/setup installed its Python packages with the system's pip, which
+   Debian's own python3 refuses outside a virtual environment, so a run with
+   only the system's folders on PATH stopped at its first step. The packages
+   now go into build/venv, from which make runs every Python step.
