@@ -307,7 +307,102 @@ window's end, whose 1.3% gain error leaves 5.2 mV against Chm), the bias
 outputs' matching (10.00 to 10.36 uA) and the second integrator's margins
 sound. Mismatch, layout and drift were not checked in this round.
 
-5. Status of the cases
+5. Fifth round, on the drawn core, the model and the sign-off
+=============================================================
+
+The drawn core, the model, the decimator with its flow and the sign-off were
+read by a reviewer who had no part in them, and a whole sign-off was repeated
+on a clean clone. The cases are those of the section "Review of the drawn
+core, the model and the sign-off" of the design review of the plan (R3-1 is
+the reviewer's own form of M3).
+
+The fifth round is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - Offset in operation. The nulling inputs reconnect from VCM to the
+       summing nodes at every handover and draw C_in (Vx - VCM), whose mean
+       follows the DAC pattern. The kick reads 15.1 uV at +0.45 V on the
+       schematic copy and up to 32.4 uV on the extracted core, against the
+       budget's 4 uV, so static offset and kick together are not shown
+       within 50 uV.
+     - high
+     - Open. The modulator bench now runs on the extracted core, where
+       handover_kick reads its figure. Removing the mechanism and a row on
+       static offset and kick together at every corner are still to come.
+     - handover_kick on the extracted core (pending); the row on the sum is
+       not built
+   * - M2
+     - Sign-off cost. About 540 CPU minutes and 114.9 minutes of wall time
+       on 8 cores for the whole sign-off, against 200 and 30.
+     - high
+     - The comparator finds its threshold with a coarse and a fine ramp, the
+       offset benches settle for fewer periods at longer steps, the model's
+       loop steps a whole clock at a time, the extracted core is simulated
+       with its fingers merged, and the faults moved to short rows.
+     - the timed clean-clone run in the README, with each bench's CPU time
+   * - M3, R3-1
+     - The model read the loop's passives on the P side only, so the planted
+       one-sided Rin slip was caught by agreement only through that gap, and
+       with both sides read no row catches it.
+     - medium
+     - The passives deck reads both sides and combines them by current
+       balance at both summing nodes. The planted fault is now a transposed
+       length on both DAC resistors, which moves the model's density to
+       0.793 at +0.45 V.
+     - tests/test_blocks.py and tests/test_continuous.py (unequal sides in
+       both orders); project row model_ones_density with the fault
+       dac_length_transposed
+   * - M4
+     - The extracted core ran 2 to 5 times slower than its schematic, so the
+       modulator and gating benches ran on the schematic copy.
+     - medium
+     - Magic's netlist lists every finger as a transistor with its own
+       internal nodes. layout/merge_fingers.py merges parallel fingers, and
+       both benches run on the merged extracted core.
+     - make merged_check (doc/sweeps.rst, section 7); the modulator and
+       gating rows
+   * - M5
+     - The layout script has grown to 1.3k lines with a channel-track
+       assigner, close to a general router.
+     - low
+     - Open. The script is to be split by block, with placement kept as
+       rows and straps, when the remaining blocks are drawn.
+     - reading; not yet done
+   * - R3-2
+     - The modulator-referred offset counts the input current twice: the
+       benches take 2 vos_signed - Rin ik, where the balance gives
+       2 vos_signed - 80.2 kohm ik (multiplier 2.09 with the T-network).
+     - medium
+     - Open. The formula is to be taken from the measured vx_mean and
+       ik_mean with the summing node's conductances, with a known-answer
+       deck.
+     - not yet covered
+   * - R3-3
+     - The two nulling amplifiers are drawn as mirror images 297 um apart,
+       and no bench runs the gating residual with A and B unequal.
+     - medium
+     - Open. Gating now runs on the extracted core at tt; the split and the
+       corners are still to come.
+     - gating rows on the extracted core; the split is not built
+   * - S1
+     - .ci/setup installed Python packages with the system's pip, which
+       Debian's own python3 refuses, so a run with only the system's folders
+       on PATH stopped at its first step.
+     - low
+     - The packages go into build/venv, from which make runs every Python
+       step.
+     - .ci/run with only the system's folders on PATH and an empty HOME
+
+6. Status of the cases
 ======================
 
 The state of each case is given in the following table. Figures are the worst
