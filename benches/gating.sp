@@ -216,6 +216,7 @@ else
   echo "o1_mean_mv = $&o1_mean_mv"
   echo "pattern_ones = $&pattern_ones"
 end
+rusage all
 .endc
 
 .end
