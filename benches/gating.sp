@@ -6,7 +6,9 @@ gating: first integrator under a fixed DAC pattern
 .param vdd=1.8 vcm=0.9 vin=0.45 ph_shift=0
 .param tclk=390.625n tper={16*tclk} tedge=1n tgap=20n tdac=17n
 .param rtol=1e-4 tmax=5n hold_l=277
-.param nsettle=6 navg=2
+* Three settle periods in place of six moved vx_mean_uv by under 0.1 uV
+* (mote-nuller long runs, section 6)
+.param nsettle=3 navg=2
 .param tavg={nsettle*tper} tstop={tavg+navg*tper}
 .csparam tavg={tavg} tstop={tstop} tper={tper} tmax={tmax}
 

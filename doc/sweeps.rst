@@ -642,6 +642,35 @@ user CPU time      498 s        417 s          424 s
 Its 20 pulse periods and 6 recovery periods hold about 20,000 time points
 that the step limit does not set, so the saving is small.
 
+6.5 Gating
+----------
+
+The gating bench settled for six auto-zero periods and averaged the next two,
+with a 5 ns step limit at reltol 1e-4, which the gating rows need to resolve
+their mean (doc/failures.rst, 1.6). The short form settles for three periods
+and keeps both. The pairs on the extracted core with merged fingers at tt are
+listed in the following table. The long form is the committed deck, and the
+short form ran through a copy of the configuration that names the short deck,
+as `signoff sim CONFIG gating --corner tt --at vin=V --at ph_shift=S`. The
+long form at +0.45 V is the run of section 7.5. A tenth of the gating rows'
+margin is 1.19 uV, from 13.14 uV on the extracted core against 25 uV.
+
+===================  ================  ==========  ==========  ==========
+vin, ph_shift        figure            long form   short form  moved by
+===================  ================  ==========  ==========  ==========
++0.45 V, 0           vx_mean_uv        13.140      13.062      -0.078
++0.45 V, 0           ngspice time      166 s       106 s
++0.5625 V, 2         vx_mean_uv        12.883      12.785      -0.098
++0.5625 V, 2         ngspice time      292 s       177 s
+===================  ================  ==========  ==========  ==========
+
+The first integrator's mean output (o1_mean_mv, printed but held to no row)
+is not settled after three periods. It read 176.8 mV against 157.5 mV at
++0.45 V, because the loop around the first integrator settles more slowly
+than the nulling sub-path, but the mean input residual that the rows hold
+moves by under 0.1 uV. Four settle periods read 13.137 uV at +0.45 V in
+131 s.
+
 7. The extracted core's run time
 ================================
 
