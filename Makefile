@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/mote_nuller.toml
 
 .PHONY: setup modulator coefficients layout decimator decimator_flow decimator_cases pytest signoff test injected \
-        sine sine_model mismatch crossings merged merged_check model_pair plots clean
+        sine sine_model mismatch crossings merged merged_check model_pair copies plots clean
 
 # ---- Set-up -------------------------------------------------------------------
 setup:
@@ -78,6 +78,13 @@ merged_check: setup
 	  $(SIGNOFF) sim sweeps/drawn.toml modulator --corner tt --at vin=0.45 $$define \
 	    --out $(CHECKED)/$${netlist}_modulator; \
 	done
+
+# Mismatch spread of one transistor drawn as one, as four, as m copies with and
+# without mult, and as four fingers, over 30 samples
+copies: setup
+	$(SIGNOFF) sim sweeps/copies.toml copies --corner tt --samples 30 -j 3 --out build/sweeps/copies
+	$(PYTHON) sweeps/offset_stats.py build/sweeps/copies/spec/values.csv --row copies_a --limit 1000 \
+	  --row copies_b --limit 1000 --row copies_c --limit 1000 --row copies_d --limit 1000 --row copies_e --limit 1000 --unit uA
 
 # The datasheet plots run their benches under build/plots/ instead, three at a
 # time, and record their figures in doc/plots/datasheet_plots.txt.

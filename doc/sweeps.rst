@@ -747,6 +747,37 @@ mim_tab_detached caught by LVS. `signoff run signoff/osota.toml --only
 lvs,pex` on the form kept matches 570 devices and 12 ports and reads 12,542 fF
 of wiring.
 
+7.2.1 Mismatch of m copies
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+`make copies` draws 30 fixed-seed mismatch samples at tt of one 20 um by
+1 um nfet_01v8 in five forms (sweeps/copies.sp): one transistor, four
+separate transistors of 5 um, m = 4 copies of 5 um with mult = 4, the same
+copies without mult, and one transistor of four fingers. The drain currents
+at 0.75 V of gate and 0.9 V of drain are listed in the following table.
+
+=====================================  ==========  ==========  ==========
+form                                   mean        sigma       sigma/mean
+=====================================  ==========  ==========  ==========
+one transistor, w = 20 um              79.04 uA    0.795 uA    1.01%
+four transistors, w = 5 um each        73.70 uA    0.744 uA    1.01%
+m = 4 copies, mult = 4                 73.38 uA    0.727 uA    0.99%
+m = 4 copies, no mult                  73.66 uA    1.353 uA    1.84%
+one transistor, nf = 4, w = 20 um      73.49 uA    0.716 uA    0.97%
+=====================================  ==========  ==========  ==========
+
+The copies with mult spread as the four separate transistors do, and the
+copies without it nearly twice as wide, so the merged netlist draws the
+mismatch of Magic's separate fingers. Its figures over the sign-off's
+samples still differ from Magic's netlist's. The sign-off run of commit
+9156b60 reads offset_modulator at 10.32 uV worst (ff_hot, sample 3) on the
+merged netlist, against 27.49 uV on Magic's in the sign-off of 4ea1948, and a
+sigma near the 3.8 uV of the schematic's 100 samples rather than the 7 to
+8 uV that Magic's netlist gave. One seed draws other values on the two
+netlists, so single samples can't be compared, and no run of many samples
+on both has been made. The cause of the wider spread on Magic's netlist is
+not found.
+
 7.3 Merged against Magic's netlist
 ----------------------------------
 

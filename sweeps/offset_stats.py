@@ -68,7 +68,9 @@ def main(argv=None):
     parser.add_argument("--row", action="append", required=True)
     parser.add_argument("--limit", type=float, action="append", required=True)
     parser.add_argument("--plot", type=pathlib.Path)
+    parser.add_argument("--unit", default="uV")
     args = parser.parse_args(argv)
+    suffix = args.unit.lower()
     if len(args.limit) != len(args.row):
         print("offset_stats: give one --limit for each --row", file=sys.stderr)
         return 2
@@ -78,13 +80,13 @@ def main(argv=None):
             values = read_row(args.values, row)
             stats = statistics(values)
             print(f"{row}.count = {stats['count']}")
-            print(f"{row}.worst_uv = {abs(stats['worst']):.3f}   ({stats['worst_where']})")
-            print(f"{row}.mean_uv = {stats['mean']:.3f}")
-            print(f"{row}.sigma_uv = {stats['sigma']:.3f}")
+            print(f"{row}.worst_{suffix} = {abs(stats['worst']):.3f}   ({stats['worst_where']})")
+            print(f"{row}.mean_{suffix} = {stats['mean']:.3f}")
+            print(f"{row}.sigma_{suffix} = {stats['sigma']:.3f}")
             print(f"{row}.over_limit = {sum(1 for _, value in values if abs(value) > limit)}")
             panels.append((row, values, limit))
         if args.plot:
-            histogram(panels, args.plot, "uV")
+            histogram(panels, args.plot, args.unit)
     except (OSError, ValueError) as error:
         print(f"offset_stats: {error}", file=sys.stderr)
         return 1
