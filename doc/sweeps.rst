@@ -849,3 +849,201 @@ runs (faults included), so at these times it takes about 23 and 4 CPU
 minutes more for the modulator and gating and about 35 and 31 less for the
 offsets, some 39 CPU minutes less in all. subpath_pulse, subpath_ac and
 drift also run on the merged core and were not timed again.
+
+8. Whole-modulator run time
+===========================
+
+The modulator bench and the agreement bench run the same whole-modulator
+deck 14 times in a sign-off, and at about 9.5 minutes of ngspice time a run
+on the merged core they took some 130 of the 200 CPU minutes that a whole
+sign-off may use. The cost of each Newton iteration is set by the device count
+(section 7.1), so the run is made cheaper by taking fewer time points. A grid
+after the rising clock edges only, from 9 to 27 ns in steps of 3 ns, takes 27
+to 31% fewer time points and 16 to 20% fewer iterations than the bench's grid
+at both edges. It is not adopted, because at ff_hot it moved the density by
+one decision, just over a tenth of its margin (section 8.3).
+
+8.1 Time points within a clock
+------------------------------
+
+The time points were counted on a scratch copy of the bench cut to 40 us,
+whose figures are read over 25 to 40 us, with the time vector and CLK, DOUT,
+PH1, PH2, the comparator's latch outputs (xdut.xcomp.outp, outn), its delayed
+clock (xdut.xcomp.cd), its retiming latch (xdut.xcomp.y, yb) and the second
+integrator's outputs written out by wrdata. It was run as `signoff sim CONFIG
+s_base --corner tt --at vin=0.45` on the merged core, where CONFIG is a
+scratch copy of signoff/mote_nuller.toml that names the scratch decks. The
+points that fall in each part of a clock are listed in the following table,
+as a mean over the 38 clocks, beside those of a copy with the grid after the
+rising edges only (11 to 26 ns).
+
+=================  ========================================================  ===========  ===========
+after rising edge  events                                                    grid at      rising
+                                                                             both edges   edges only
+=================  ========================================================  ===========  ===========
+0 to 3 ns          StrongARM regeneration, first SR latch                    10.4         10.4
+3 to 40 ns         grid, delayed clock (15.6 to 16.3 ns), retiming latch     41.8         33.3
+                   and DAC edge (DOUT at 17 to 18 ns)
+40 to 195 ns       high phase, steps at the 20 ns limit                      12.1         12.0
+195 to 198 ns      StrongARM reset, retiming gate shut by CLK                11.7         11.7
+198 to 235 ns      grid, auto-zero phase edges (216 ns, one clock in 8),     48.4         11.6
+                   delayed clock falling (218 to 223 ns)
+235 to 391 ns      low phase, steps at the 20 ns limit                       9.4          9.4
+whole clock                                                                  133.9        88.4
+=================  ========================================================  ===========  ===========
+
+ngspice cuts the step after every breakpoint to a tenth of the shorter of the
+last step and the gap to the next breakpoint, and restarts at first order, so
+each breakpoint costs about four points whatever the spacing of the grid. The
+16 breakpoints a clock took about half of the run's points. The grid after the
+falling edges alone took 37 points a clock and guards nothing, because the
+delayed clock falls 17 to 29 ns after CLK has already shut the retiming gate
+from the pin. Without it the falling window takes about 8 points in a clock
+with no phase edge and 37 in the one clock in 8 where PH1 or PH2 switches.
+The comparator's regeneration and reset take 22 points a clock and the quiet
+phases, at the 20 ns step limit, another 21. Of all the events only the
+delayed clock's rising edge needs the grid. The same run took 3.8% of its
+steps as rejected ones.
+
+8.2 Grid after the rising edges
+-------------------------------
+
+Shorter grids were tried on the same 40 us copy, each run as `signoff sim
+CONFIG NAME --corner C --at vin=0.45`. Their counts from `rusage all` are
+listed in the following table, with the longest step across the delayed
+clock's rising edge and the times at which that edge was first seen above half
+the supply. The machine ran a whole sign-off in another folder at the same
+time (a load of about 10 on 8 cores), so the analysis times are rough and the
+counts are the measure.
+
+========================  =======  ===========  ========  ==========  ========  ===============  ==============
+grid                      corner   time points  rejected  iterations  analysis  delayed edge     step across it
+========================  =======  ===========  ========  ==========  ========  ===============  ==============
+9 to 30 ns, both edges    tt       14,198       533       56,318      122.7 s   15.6 to 16.3 ns  1.54 ns
+11 to 26 ns, rising only  tt       9,351        398       43,965      76.6 s    15.7 to 17.1 ns  1.32 ns
+11 to 27 ns by 4 ns       tt       8,992        393       43,185      91.9 s    15.8 to 16.1 ns  1.40 ns
+11 to 26 ns, rising only  ff_hot   9,347        472       42,211      85.2 s    11.9 to 13.1 ns  1.20 ns
+11 to 26 ns, rising only  ss_cold  9,588        493       42,516      85.2 s    21.2 to 22.0 ns  1.33 ns
+========================  =======  ===========  ========  ==========  ========  ===============  ==============
+
+The retiming latch's outputs (y, yb) never disagreed in any of these runs,
+and conflict_ns read 0. A 4 ns spacing saves only 4% more points than 3 ns
+and lengthens the step at the edge, so 3 ns was chosen. At ff_hot the delayed
+clock rose as early as 11.9 ns, within 1 ns of the first breakpoint at 11 ns,
+so the grid run in full starts at 9 ns as before. It ends at 27 ns, 5 ns
+after the latest edge seen at ss_cold, which makes 7 breakpoints a clock
+against 16. Solver settings (method=gear, trtol, maxord) were not tried, because the
+grid held half of the points, so no tolerance was loosened.
+
+8.3 Pairs on the whole run
+--------------------------
+
+Each pair was run on the merged core at one corner and input. The grid at
+both edges ran as `signoff sim signoff/mote_nuller.toml modulator --corner tt
+--at vin=0.45` and, for the other three pairs, as `signoff sim CONFIG f_base
+--corner C --at vin=V` on a copy of the bench with `rusage all` added. The
+shorter grid ran as `signoff sim CONFIG f_keep --corner C --at vin=V` on a copy
+that differs from that one only by its grid. The figures are
+listed in the following table, beside a tenth of each row's margin, which is
+taken from the worst figure in the README's tables.
+
+=============  ================  ==================  ==========  ==========  ===============
+figure         corner, input     grid at both edges  shorter     moved by    tenth of margin
+=============  ================  ==================  ==========  ==========  ===============
+ones_density   tt, +0.45 V       0.748014            0.748007    0.000007    0.0018
+ones_density   ss_cold, +0.45 V  0.750889            0.750864    0.000025    0.0018
+ones_density   ff_hot, +0.45 V   0.749916            0.748027    0.001889    0.0018
+ones_density   tt, 0 V           0.500049            0.499894    0.000155    0.0018
+density_error  tt, +0.45 V       0.001986            0.001993    0.000007    0.0018
+density_error  ss_cold, +0.45 V  0.000889            0.000864    0.000025    0.0018
+density_error  ff_hot, +0.45 V   0.000084            0.001973    0.001889    0.0018
+density_error  tt, 0 V           0.000049            0.000106    0.000057    0.0018
+power_mw       tt, +0.45 V       2.27242 mW          2.27244 mW  0.00002 mW  0.043 mW
+power_mw       ss_cold, +0.45 V  2.10683 mW          2.10687 mW  0.00004 mW  0.043 mW
+power_mw       ff_hot, +0.45 V   2.44744 mW          2.44771 mW  0.00027 mW  0.043 mW
+power_mw       tt, 0 V           2.27266 mW          2.27276 mW  0.00010 mW  0.043 mW
+startup_us     tt, +0.45 V       0.4915 us           0.4897 us   0.0019 us   1.92 us
+startup_us     ss_cold, +0.45 V  0.8722 us           0.8493 us   0.0229 us   1.92 us
+startup_us     ff_hot, +0.45 V   0.2232 us           0.2504 us   0.0272 us   1.92 us
+startup_us     tt, 0 V           0.5050 us           0.5038 us   0.0013 us   1.92 us
+conflict_ns    every run         0 ns                0 ns        0 ns        5 ns
+v2_peak_mv     tt, +0.45 V       185.3 mV            234.6 mV    49.3 mV     20.6 mV
+v2_peak_mv     ss_cold, +0.45 V  194.3 mV            187.9 mV    6.4 mV      20.6 mV
+v2_peak_mv     ff_hot, +0.45 V   407.9 mV            435.3 mV    27.3 mV     20.6 mV
+v2_peak_mv     tt, 0 V           146.7 mV            186.3 mV    39.6 mV     20.6 mV
+kick_uv        tt, +0.45 V       12.06 uV            3.68 uV     8.39 uV     none, open
+kick_uv        ss_cold, +0.45 V  10.10 uV            19.06 uV    8.95 uV     none, open
+kick_uv        ff_hot, +0.45 V   5.68 uV             7.39 uV     1.71 uV     none, open
+kick_uv        tt, 0 V           16.55 uV            20.71 uV    4.16 uV     none, open
+vx_mean_uv     tt, +0.45 V       28.20 uV            2.31 uV     25.89 uV    no row
+vx_mean_uv     ss_cold, +0.45 V  11.73 uV            17.58 uV    5.85 uV     no row
+vx_mean_uv     ff_hot, +0.45 V   6.53 uV             1.50 uV     5.03 uV     no row
+vx_mean_uv     tt, 0 V           6.10 uV             8.25 uV     2.16 uV     no row
+time points    tt, +0.45 V       not counted         54,958
+time points    ss_cold, +0.45 V  77,819              56,665      27%
+time points    ff_hot, +0.45 V   75,706              55,136      27%
+time points    tt, 0 V           80,167              55,261      31%
+iterations     ss_cold, +0.45 V  296,635             244,841     17%
+iterations     ff_hot, +0.45 V   288,022             241,174     16%
+iterations     tt, 0 V           320,539             256,382     20%
+ngspice time   tt, +0.45 V       648 s               441 s       32%
+ngspice time   ss_cold, +0.45 V  616 s               503 s       18%
+ngspice time   ff_hot, +0.45 V   500 s               378 s       24%
+ngspice time   tt, 0 V           572 s               467 s       18%
+=============  ================  ==================  ==========  ==========  ===============
+
+At tt (both inputs) and ss_cold every figure with a margin but int2_swing's
+moved by less than a tenth of it, the densities by 0.00016 at most and the
+start-up by 0.023 us at most. At ff_hot the density moved by 0.00189, one
+decision in 512 clocks, against a tenth of its margin of 0.0018, so the grid
+does not meet the rule and the bench keeps its grid at both edges.
+conflict_ns read 0 in every run. The peak second-integrator swing moved by
+6.4 to 49.3 mV, the kick by 1.7 to 9.0 uV and the mean main-OTA input by 2.2
+to 25.9 uV, which section 8.4 compares with the scatter of the present deck.
+The shorter grid read 435.3 mV at ff_hot, above the 394.0 mV that the README
+gives as int2_swing's worst figure, and the present deck read 407.9 mV there.
+
+The shorter grid takes 27 to 31% fewer time points, 16 to 20% fewer
+iterations and 18 to 32% less ngspice time than the grid at both edges. The
+time moves with the load of the machine, and the iterations are the steadier
+measure of the cost. At the present 9.5 minutes a run, a fifth less would save some 25 of
+the 130 CPU minutes that the 14 whole-modulator runs of a sign-off take.
+
+8.4 Scatter of the chaotic figures
+----------------------------------
+
+The loop's bit pattern changes within a few clocks of any perturbation, so a
+peak or a mean over the window moves between runs that differ only by
+rounding. The present deck at tt and +0.45 V was run three times, at reltol
+2e-3 (the sign-off's), at reltol 1.9e-3 and at abstol 0.9e-10 in place of
+1e-10, as `signoff sim CONFIG f_base_r19 --corner tt --at vin=0.45` and
+`signoff sim CONFIG f_base_a09 --corner tt --at vin=0.45`. Their figures are
+listed in the following table.
+
+=============  ===========  =============  ==============  =========  ===============
+figure         reltol 2e-3  reltol 1.9e-3  abstol 0.9e-10  spread     tenth of margin
+=============  ===========  =============  ==============  =========  ===============
+ones_density   0.748014     0.749971       0.748095        0.001957   0.0018
+density_error  0.001986     0.000029       0.001905        0.001957   0.0018
+power_mw       2.27242 mW   2.27242 mW     2.27242 mW      0          0.043 mW
+startup_us     0.4915 us    0.4916 us      0.4915 us       0.0001 us  1.92 us
+conflict_ns    0 ns         0 ns           0 ns            0          5 ns
+v2_peak_mv     185.3 mV     252.1 mV       192.5 mV        66.8 mV    20.6 mV
+kick_uv        12.06 uV     7.86 uV        23.02 uV        15.16 uV   none, open
+vx_mean_uv     28.20 uV     3.25 uV        30.47 uV        27.22 uV   no row
+time points    not counted  80,191         79,742
+ngspice time   648 s        613 s          564 s
+=============  ===========  =============  ==============  =========  ===============
+
+The peak second-integrator swing spreads over 66.8 mV and the kick over
+15.2 uV between these three runs of one circuit, against pair moves of 6.4 to
+49.3 mV and 1.7 to 9.0 uV. The grid's pairs therefore lie within the scatter
+of the present deck, but they can't show that the grid moves int2_swing by
+less than a tenth of its margin, since the deck itself can't resolve 20.6 mV
+on this figure at reltol 2e-3. The same holds for the kick, whose figure spans
+3.7 to 23.0 uV over the four runs at tt and +0.45 V against handover_kick's
+limit of 4 uV. The density also moves by one decision in 512 clocks (0.00195)
+between the first two runs, just over a tenth of its margin, so a pair at
+another corner or input can show the same move by chance, as the pair at
+ff_hot did. Whether the grid or the rounding moved it there can't be told
+from one pair. The scatter was measured at tt and +0.45 V only.
