@@ -932,8 +932,8 @@ and lengthens the step at the edge, so 3 ns was chosen. At ff_hot the delayed
 clock rose as early as 11.9 ns, within 1 ns of the first breakpoint at 11 ns,
 so the grid run in full starts at 9 ns as before. It ends at 27 ns, 5 ns
 after the latest edge seen at ss_cold, which makes 7 breakpoints a clock
-against 16. Solver settings (method=gear, trtol, maxord) were not tried, because the
-grid held half of the points, so no tolerance was loosened.
+against 16. Solver settings (method=gear, trtol, maxord) were not tried,
+because the grid held half of the points, so no tolerance was loosened.
 
 8.3 Pairs on the whole run
 --------------------------
@@ -1006,8 +1006,9 @@ gives as int2_swing's worst figure, and the present deck read 407.9 mV there.
 The shorter grid takes 27 to 31% fewer time points, 16 to 20% fewer
 iterations and 18 to 32% less ngspice time than the grid at both edges. The
 time moves with the load of the machine, and the iterations are the steadier
-measure of the cost. At the present 9.5 minutes a run, a fifth less would save some 25 of
-the 130 CPU minutes that the 14 whole-modulator runs of a sign-off take.
+measure of the cost. At the present 9.5 minutes a run, a fifth less would
+save some 25 of the 130 CPU minutes that the 14 whole-modulator runs of a
+sign-off take.
 
 8.4 Scatter of the chaotic figures
 ----------------------------------
