@@ -824,6 +824,36 @@ on this figure. A run at a tighter tolerance, which would show how far the
 figure is converged, was not made. The merged netlist runs the offset benches
 three and two times faster and the modulator 2.4 times faster than Magic's.
 
+At the other two corners the two netlists do not agree. ota_ac, run as
+`signoff sim sweeps/drawn.toml ota_ac --corner C` on Magic's netlist and as
+`signoff sim signoff/mote_nuller.toml ota_ac --corner C` on the merged one,
+gives the figures in the following table, with a tenth of each row's margin
+taken from Magic's netlist.
+
+=============================  ===============  ===============  ===============
+figure                         Magic's netlist  fingers merged   tenth of margin
+=============================  ===============  ===============  ===============
+ugf, tt, 85 C                  25.213 MHz       25.213 MHz       0.85 MHz
+main_pm, tt, 85 C              68.768 deg       68.768 deg       0.22 deg
+ugf, ss_cold, 85 C             23.541 MHz       23.314 MHz       0.85 MHz
+main_pm, ss_cold, 85 C         74.862 deg       72.968 deg       0.22 deg
+ugf, ff_hot, 85 C              27.129 MHz       26.832 MHz       0.85 MHz
+main_pm, ff_hot, 85 C          62.173 deg       64.989 deg       0.22 deg
+=============================  ===============  ===============  ===============
+
+The bias current and the DC gain agree to the last digit at every corner, so
+the netlists differ in their high-frequency capacitance only at the process
+corners. Both netlists hold the same 3123 capacitors at every corner. The
+merged netlist without mult reads the same as with it, and with its copies
+written out again as separate transistors (their ad, as, pd and ps still
+the merge's means) it reads 27.090 MHz and 63.130 deg at ff_hot, between the
+two, so both the copies and the means of the junction areas take part. The
+cause in the kit's corner models was not found. The drawn core's own
+sign-off (signoff/osota.toml) therefore stays on Magic's netlist, and only
+the modulator's configuration simulates the merged one, where main_pm reads
+2.8 deg higher at ff_hot than on Magic's netlist. Both netlists meet the
+ugf and main_pm rows at every corner.
+
 7.4 Time grid
 -------------
 
