@@ -607,3 +607,26 @@ Each entry gives what failed, its cause and the fix.
    Debian's own python3 refuses outside a virtual environment, so a run with
    only the system's folders on PATH stopped at its first step. The packages
    now go into build/venv, from which make runs every Python step.
+
+5.13 Merged netlist off at the process corners
+   The merged extracted osota reads exactly as Magic's netlist at tt, but at
+   ff_hot and 85 C main_pm reads 64.99 deg against 62.17 deg, and at ss_cold
+   72.97 deg against 74.86 deg, with the bias and DC gain the same. Both the
+   m copies and the means of the junction areas take part, and the cause in
+   the kit's corner models was not found. The drawn core's sign-off stays on
+   Magic's netlist, and the modulator's configuration keeps the merged one
+   for its run time (open, merged_corners).
+
+5.14 Density moved by one decision under a shorter grid
+   A time grid after the rising clock edges only cut the modulator's time
+   points by about 30%, but moved ones_density at ff_hot by 0.00189 against
+   the 0.0018 allowed, one decision in 512 clocks. A reltol of 1.9e-3 in
+   place of 2e-3 on the present deck moved it by 0.00196 as well, so the
+   chaotic loop shifts a decision under any perturbation. The grid was not
+   changed. A density measure finer than one decision would be needed before
+   this deck can pass a tenth of its margin.
+
+5.15 A grid window that opened too late
+   A grid from 11 ns after the rising edge left only 1 ns before the delayed
+   retiming clock at ff_hot, which rose at 11.9 ns. The trial form started at
+   9 ns, as the present deck does.
