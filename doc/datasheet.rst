@@ -30,15 +30,15 @@ The bitstream feeds a sinc3 decimator that divides by 64, written in
 synthesisable SystemVerilog, which the stock OpenROAD flow routes on
 sky130hd.
 
-The main features are listed below, with the figures of run S (section 5).
+The main features are listed below, with the figures of run C1 (section 5).
 
-- Input offset 9.34 uV worst at the OTA and 27.5 uV worst at the modulator
+- Input offset 4.40 uV worst at the OTA and 10.3 uV worst at the modulator
   input, extracted, over three corners and 8 mismatch samples a corner.
-- Residual of 16.5 uV at the modulator input with 10 mV in series with the
+- Residual of 16.9 uV at the modulator input with 10 mV in series with the
   main and nulling input pairs.
 - Input noise 20.5 uVrms from 100 Hz to 20 kHz (estimate from .noise).
 - 2.27 mW at 1.8 V and 27 C.
-- Model SNDR of 72.65 dB at -6 dBFS at tt.
+- Model SNDR of 72.63 dB at -6 dBFS at tt.
 
 2. Block diagram
 ================
@@ -126,14 +126,16 @@ input common mode      0.9 V               every corner
 =============================
 
 Every figure is the worst over its row's runs in the sign-off that
-`bash .ci/run` made on a clean clone of commit 4ea1948 with an empty HOME
-(named run S below), with 8 fixed-seed mismatch samples a corner where a row
-asks for them. The source column says how osota was simulated: extracted
-(Magic extraction of its layout, wiring capacitance), schematic (osota's
-schematic copy with estimated wire loads), or model (the Python model with
-parameters from the block testbenches of the same run). Blocks other than
-osota are always schematics. The margin is the distance from the limit in
-the row's unit.
+`bash .ci/run` made on a clean clone of commit 9156b60 with an empty HOME and
+only the system's folders on PATH (named run C1 below), with 8 fixed-seed
+mismatch samples a corner where a row asks for them. The gating rows and the
+drawn core's own ugf come from the same run of commit 297e21a (run C2). The
+source column says how osota was simulated: extracted (Magic's extraction of
+its layout, wiring capacitance, with parallel fingers merged in the
+modulator's configuration), schematic (osota's schematic copy with estimated
+wire loads), or model (the Python model with parameters from the block
+testbenches of the same run). Blocks other than osota are always
+schematics. The margin is the distance from the limit in the row's unit.
 
 5.1 Specification rows
 ----------------------
@@ -143,25 +145,25 @@ The specification's rows are listed in the following table.
 =======================  ==============  ===============  ==================================  =========  ==============  =======
 row                      limit           figure           where                               source     margin          status
 =======================  ==============  ===============  ==================================  =========  ==============  =======
-offset                   <= 50 uV        9.34 uV          ff_hot, sample 3                    extracted  40.7 uV         met
-offset_injected          <= 50 uV        7.17 uV          ss_cold, -10/+10 mV                 extracted  42.8 uV         met
-ugf                      >= 15 MHz       23.54 MHz        ss_cold, 85 C                       extracted  8.54 MHz        met
+offset                   <= 50 uV        4.40 uV          ff_hot, sample 3                    extracted  45.6 uV         met
+offset_injected          <= 50 uV        7.53 uV          ss_cold, -10/+10 mV                 extracted  42.5 uV         met
+ugf                      >= 15 MHz       23.31 MHz        ss_cold, 85 C                       extracted  8.31 MHz        met
 noise (estimate)         <= 25 uVrms     20.5 uVrms       ff_hot                              schematic  4.5 uVrms       met
-ones_density             0.73 to 0.77    0.74810          ss_cold, +0.45 V                    schematic  0.0181          met
-function_typical         <= 0.02         4.8e-5           tt, 0 V                             schematic  0.020           met
-startup                  <= 20 us        0.787 us         ss_cold, +0.45 V                    schematic  19.2 us         met
-power                    <= 2.7 mW       2.27 mW          tt, +0.45 V                         schematic  0.43 mW         met
-main_pm                  >= 60 deg       62.2 deg         ff_hot, 85 C                        extracted  2.2 deg         met
+ones_density             0.73 to 0.77    0.74801          tt, +0.45 V                         extracted  0.0180          met
+function_typical         <= 0.02         0.00199          tt, +0.45 V                         extracted  0.018           met
+startup                  <= 20 us        0.872 us         ss_cold, +0.45 V                    extracted  19.1 us         met
+power                    <= 2.7 mW       2.27 mW          tt, +0.45 V                         extracted  0.43 mW         met
+main_pm                  >= 60 deg       64.99 deg        ff_hot, 85 C                        extracted  4.99 deg        met
 main_cm_pm               >= 45 deg       54.7 deg         ff_hot, -20 C                       extracted  9.7 deg         met
 null_pm                  >= 45 deg       89.4 deg         ff_hot, 85 C                        schematic  44.4 deg        met
 null_cm_pm               >= 45 deg       69.1 deg         ff_hot, -20 C                       schematic  24.1 deg        met
 int2_pm                  >= 60 deg       62.9 deg         ff_hot, -20 C                       schematic  2.9 deg         met
 int2_cm_pm               >= 45 deg       59.0 deg         ff_hot, 85 C                        schematic  14.0 deg        met
-subpath_stability        <= 50 uV        4.72 uV          ss_cold                             extracted  45.3 uV         met
-sndr                     >= 74 dB        70.78 dB         ff_hot (72.65 dB at tt)             model      -3.22 dB        missed
-agreement                <= 0.01         0.0019           ss_cold, +0.45 V                     model      0.0081          met
-drift (stretch)          <= 0.1 uV/C     0.0102 uV/C      ff_hot                              extracted  0.090 uV/C      met
-sndr_stretch (stretch)   >= 76 dB        70.78 dB         ff_hot                              model      -5.22 dB        missed
+subpath_stability        <= 50 uV        4.74 uV          ss_cold                             extracted  45.3 uV         met
+sndr                     >= 74 dB        70.74 dB         ff_hot (72.63 dB at tt)             model      -3.26 dB        missed
+agreement                <= 0.01         0.00199          tt, +0.45 V                         model      0.0080          met
+drift (stretch)          <= 0.1 uV/C     0.0103 uV/C      ff_hot                              extracted  0.090 uV/C      met
+sndr_stretch (stretch)   >= 76 dB        70.74 dB         ff_hot                              model      -5.26 dB        missed
 decimator_bench          0 words         0                RTL                                 RTL        0               met
 decimator_reset          0 bits          0                RTL                                 RTL        0               met
 decimator_route          0               0                routed                              routed     0               met
@@ -171,29 +173,28 @@ decimator_slack_fast     >= 0 ns         0.171 ns         ff, -40 C, 1.95 V Libe
 
 The drawn core also carries its DRC (no marker from KLayout or Magic), its
 LVS (570 devices and 12 ports match) and the ugf row again, in its own
-configuration, and ends SIGNOFF PASS there.
-
-The modulator and gating benches have since moved onto the extracted core,
-from Magic's netlist with its parallel fingers merged. At tt the modulator
-agrees with the schematic copy on density and power, and reads the handover
-kick at 12.1 uV (+0.45 V) and 16.6 uV (0 V). gating_0p45 reads 13.14 uV in
-its first alignment (doc/sweeps.rst, section 7).
+configuration on Magic's own netlist, and ends SIGNOFF PASS there. The
+modulator's configuration simulates Magic's netlist with its parallel
+fingers merged, which reads as Magic's at tt but not at the process corners:
+main_pm reads 62.17 deg at ff_hot and 85 C on Magic's netlist, a margin of
+2.2 deg, and ugf 23.54 MHz at ss_cold and 85 C (doc/sweeps.rst, section 7.3).
 
 Note that the agreement figure is the transistors' ones-density less the
-model's over 512 clocks, so one decision of difference reads 0.00195. The
-drift row runs without mismatch, with 4 mV in series with the main and
-nulling pairs in place of a mismatch draw.
+model's over 512 clocks, so one decision of difference reads 0.00195, and a
+harmless change of the solver's tolerance moves the transistors' density by
+about one decision. The drift row runs without mismatch, with 4 mV in series
+with the main and nulling pairs in place of a mismatch draw.
 
 The planted faults of the sign-off are listed in the following table. Each
-is a patch applied to a copy, and each was caught in run S.
+is a patch applied to a copy, and signoff reported each caught in run C1.
 
 =========================  ============================================  =================================
 fault                      slip                                          caught by
 =========================  ============================================  =================================
-precharge_swapped          precharge followers' inputs swapped, drawn    offset_injected_modulator, 471 uV
+precharge_swapped          precharge followers' inputs swapped           handover_precharge (one run)
 mim_tab_detached           every MIM top-plate tab drawn short of it     lvs (signoff/osota.toml)
-rin_length_transposed      two digits of one Rin's length transposed     agreement, 0.0215
-decimator_short_register   the third integrator a bit short              decimator_bench, 70 words
+dac_length_transposed      two digits of both DAC resistors transposed   model_ones_density, 0.79297
+decimator_short_register   the third integrator a bit short              decimator_bench
 =========================  ============================================  =================================
 
 5.2 Project rows
@@ -205,26 +206,28 @@ the offset budget. They are listed in the following table.
 =========================  ==============  ===============  ==================================  =========  ==============  =======
 row                        limit           figure           where                               source     margin          status
 =========================  ==============  ===============  ==================================  =========  ==============  =======
-offset_modulator           <= 32 uV        27.5 uV          ff_hot, sample 3                    extracted  4.5 uV          met
-offset_injected_modulator  <= 50 uV        16.5 uV          ff_hot, -10/-10 mV                  extracted  33.5 uV         met
-offset_injected_budget     <= 50 uV        10.4 uV          ff_hot, -4/-4 mV                    extracted  39.6 uV         met
-gating_0p45                <= 25 uV        4.20 uV          tt, first alignment                 schematic  20.8 uV         met
-gating_0p5625              <= 25 uV        2.30 uV          tt, first alignment                 schematic  22.7 uV         met
+offset_modulator           <= 32 uV        10.3 uV          ff_hot, sample 3                    extracted  21.7 uV         met
+offset_injected_modulator  <= 50 uV        16.9 uV          ss_cold, -10/+10 mV                 extracted  33.1 uV         met
+offset_injected_budget     <= 50 uV        10.5 uV          ff_hot, -4/-4 mV                    extracted  39.5 uV         met
+handover_precharge         <= 50 uV        0.64 uV          tt, +10/+10 mV                      extracted  49.4 uV         met
+gating_0p45                <= 25 uV        GATING45         tt, first alignment                 extracted  GM45            met
+gating_0p5625              <= 25 uV        GATING56         tt, third alignment                 extracted  GM56            met
 comparator_offset          <= 1.0 mV       0.7 mV           tt, sample 8                        schematic  0.3 mV          met
 comparator_delay           <= 31.25 ns     22.5 ns          ss_cold                             schematic  8.8 ns          met
 comparator_resolve         <= 10 ns        1.76 ns          ss_cold                             schematic  8.24 ns         met
 dac_offset                 <= 5 uV         4.85 uV          ss_cold, sample 8                   schematic  0.15 uV         met
 int2_gbw                   >= 30 MHz       32.8 MHz         ss_cold, 85 C                       schematic  2.8 MHz         met
-int2_swing                 <= 600 mV       394 mV           ff_hot, +0.45 V                     schematic  206 mV           met
+int2_swing                 <= 600 mV       408 mV           ff_hot, +0.45 V                     extracted  192 mV          met
 null_gain                  >= 90 dB        95.6 dB          ff_hot, 85 C                        schematic  5.6 dB          met
 null_headroom              >= 50 mV        65.4 mV          ss_cold, -20 C                      schematic  15.4 mV         met
 noise_unlisted             <= 1 uVrms      0.086 uVrms      tt                                  schematic  0.91 uVrms      met
 op_margin                  >= 50 mV        65.5 mV          ss_cold                             schematic  15.5 mV         met
 subpath_pm                 >= 60 deg       77.1 deg         ff_hot, 85 C                        extracted  17.1 deg        met
 subpath_peak               <= 1000 uV      671 uV           ff_hot                              extracted  329 uV          met
-subpath_settle             <= 4 periods    2.5 periods      ss_cold                             extracted  1.5 periods     met
-retiming_conflict          <= 50 ns        0 ns             tt, +0.45 V                         schematic  50 ns           met
-handover_kick              <= 4 uV         15.1 uV          tt, +0.45 V                         schematic  -11.1 uV         missed
+subpath_settle             <= 4 periods    2.75 periods     ss_cold                             extracted  1.25 periods    met
+retiming_conflict          <= 50 ns        0 ns             every corner, +0.45 V               extracted  50 ns           met
+handover_kick              <= 4 uV         30.5 uV          tt, -0.45 V                         extracted  -26.5 uV        missed
+model_ones_density         0.73 to 0.77    0.75000          every corner, +0.45 V               model      0.020           met
 input_clock_coupling       <= 0.5 fF       0.033 fF         layout                              extracted  0.467 fF        met
 hold_clock_coupling        <= 2 fF         0.515 fF         layout                              extracted  1.49 fF         met
 summing_signal_coupling    <= 5 fF         0.508 fF         layout                              extracted  4.49 fF         met
@@ -233,7 +236,11 @@ summing_signal_coupling    <= 5 fF         0.508 fF         layout              
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis and its devices are silent in
 transient. The comparator's 1 uV decisions are taken at +/-1 uV about the
-threshold that a ramp of 0.1 mV steps finds.
+threshold that a coarse and a fine ramp find, the fine one in steps of
+0.1 mV. The offset figures read lower than on Magic's own netlist (27.5 uV
+worst for offset_modulator in the sign-off of 4ea1948), whose spread over
+mismatch was about twice the schematic's for a reason not yet found
+(doc/sweeps.rst, section 7.2.1).
 
 5.3 Long runs
 -------------
@@ -256,24 +263,24 @@ on each integrator. Every parameter comes from the block testbenches of the
 same corner (passives, ota_ac, int2_ac, comparator, offset and noise). The
 SNDR is taken at -6 dBFS from 16 Hann-windowed records of 131072 clocks, with
 the tone moved over bins 301 to 391, and checked against tones at bins 401
-to 491 and records twice as long. The figure moved by 0.17 dB at most in run S.
+to 491 and records twice as long. The figure moved by 0.15 dB at most in run C1.
 
 The loss that each error term costs, with the ideal loop's SQNR of 72.40 dB as
-reference, is listed in the following table (run S). A negative loss is a
+reference, is listed in the following table (run C1). A negative loss is a
 gain, and the terms do not add exactly.
 
 =====================  ==========  ==========  ==========
 term                   tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
-passives (RC corner)   -0.74 dB    1.23 dB     1.04 dB
-loop delay             -0.27 dB    0.08 dB     -0.38 dB
-first OTA              0.48 dB     0.35 dB     0.30 dB
+passives (RC corner)   -0.74 dB    1.10 dB     1.05 dB
+loop delay             -0.19 dB    0.11 dB     -0.48 dB
+first OTA              0.46 dB     0.42 dB     0.29 dB
 second OTA             0.57 dB     0.43 dB     0.40 dB
 comparator offset      0.00 dB     0.00 dB     0.00 dB
-input offset           0.06 dB     -0.04 dB    -0.15 dB
+input offset           -0.01 dB    -0.05 dB    0.08 dB
 thermal noise          0.20 dB     0.27 dB     0.34 dB
 swing clamp            0.00 dB     0.00 dB     0.00 dB
-model SNDR             72.65 dB    71.29 dB    70.78 dB
+model SNDR             72.63 dB    71.39 dB    70.74 dB
 =====================  ==========  ==========  ==========
 
 The reference is the loop that the coefficient fit gives, with Rz at
@@ -287,7 +294,8 @@ best 73.55 dB at tt (doc/failures.rst, 1.10). Of these only the larger Rz is
 carried into the transistors, and the row stays on the pending list.
 
 The model's spectrum at -6 dBFS at tt is drawn below, with the ideal loop in
-grey. This plot and the next come from make plots on the circuit of run S,
+grey. This plot and the next come from make plots on the circuit of run S
+(commit 4ea1948), before the model read both sides of the loop,
 and their figures are recorded in doc/plots/datasheet_plots.txt.
 
 .. image:: plots/model_spectrum.png
@@ -387,10 +395,11 @@ with its reason, and CI prints that list.
 ======================  =====================================================================
 item                    state
 ======================  =====================================================================
-sndr                    72.65 dB at tt and 70.78 dB at ff_hot against 74 dB (model)
-handover_kick           15.1 uV at tt and +0.45 V against 4 uV (schematic)
+sndr                    72.63 dB at tt and 70.74 dB at ff_hot against 74 dB (model)
+handover_kick           30.5 uV at tt and -0.45 V against 4 uV (extracted)
 correction_range        about +/-12 mV at ss_cold against the +/-20 mV of the plan
 sine_convergence        the transistor sine figures move with the solver tolerance
-modulator_cost          the modulator and gating benches take about 9.5 and 2.8 minutes a run
-                        on the extracted core, against about 4 and 1.5 aimed at
+signoff_cost            the whole sign-off takes more than the 200 CPU minutes aimed at
+merged_corners          the merged extracted osota reads as Magic's netlist at tt only
+extracted_mismatch      Magic's netlist spread the offset twice as wide, cause not found
 ======================  =====================================================================
