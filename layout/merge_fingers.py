@@ -18,6 +18,10 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+from run_injected import logical_lines  # noqa: E402
+
 AREAS = ("ad", "as", "pd", "ps")
 SIZES = ("w", "l") + AREAS
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -38,16 +42,6 @@ def number(text):
     if suffix not in SCALE:
         raise NetlistError("unreadable value %r" % text)
     return float(match.group(1)) * SCALE[suffix]
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def transistor(line):
