@@ -135,13 +135,24 @@ injected: | $(VENV)/ready
 pytest: | $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first, so that the last line is the whole modulator's verdict
-SIGNED  := signoff/osota.toml signoff/mote_nuller.toml
+# The other configurations run beside the whole modulator's, whose
+# whole-modulator runs set the wall time, and their logs are printed first,
+# so that the last line is the whole modulator's verdict.
+LAST    := signoff/mote_nuller.toml
+OTHERS  := $(filter-out %.limits.toml $(LAST),$(CONFIGS))
 
 signoff: | $(VENV)/ready
-	@set -e; for config in $(SIGNED) $(filter-out %.limits.toml $(SIGNED),$(CONFIGS)); do \
-	  echo "== $$config"; $(SIGNOFF) run $$config; \
-	done
+	@mkdir -p build/logs
+	@set -u; status=0; pids=; \
+	for config in $(OTHERS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(SIGNOFF) run $(LAST) > build/logs/$$(basename $(LAST) .toml).log 2>&1 || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHERS) $(LAST); do \
+	  echo "== $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: setup
 	$(MAKE) pytest layout signoff
