@@ -30,7 +30,7 @@ The bitstream feeds a sinc3 decimator that divides by 64, written in
 synthesisable SystemVerilog, which the stock OpenROAD flow routes on
 sky130hd.
 
-The main features are listed below, with the figures of run C1 (section 5).
+The main features are listed below, with the figures of run C2 (section 5).
 
 - Input offset 4.40 uV worst at the OTA and 10.3 uV worst at the modulator
   input, extracted, over three corners and 8 mismatch samples a corner.
@@ -126,16 +126,15 @@ input common mode      0.9 V               every corner
 =============================
 
 Every figure is the worst over its row's runs in the sign-off that
-`bash .ci/run` made on a clean clone of commit 9156b60 with an empty HOME and
-only the system's folders on PATH (named run C1 below), with 8 fixed-seed
-mismatch samples a corner where a row asks for them. The gating rows and the
-drawn core's own ugf come from the same run of commit 297e21a (run C2). The
-source column says how osota was simulated: extracted (Magic's extraction of
-its layout, wiring capacitance, with parallel fingers merged in the
-modulator's configuration), schematic (osota's schematic copy with estimated
-wire loads), or model (the Python model with parameters from the block
-testbenches of the same run). Blocks other than osota are always
-schematics. The margin is the distance from the limit in the row's unit.
+`bash .ci/run` made on a clean clone of commit 297e21a with an empty HOME and
+only the system's folders on PATH (named run C2 below), with 8 fixed-seed
+mismatch samples a corner where a row asks for them. The source column says
+how osota was simulated: extracted (Magic's extraction of its layout, wiring
+capacitance, with parallel fingers merged in the modulator's configuration),
+schematic (osota's schematic copy with estimated wire loads), or model (the
+Python model with parameters from the block testbenches of the same run).
+Blocks other than osota are always schematics. The margin is the distance
+from the limit in the row's unit.
 
 5.1 Specification rows
 ----------------------
@@ -186,7 +185,7 @@ about one decision. The drift row runs without mismatch, with 4 mV in series
 with the main and nulling pairs in place of a mismatch draw.
 
 The planted faults of the sign-off are listed in the following table. Each
-is a patch applied to a copy, and signoff reported each caught in run C1.
+is a patch applied to a copy, and signoff reported each caught in run C2.
 
 =========================  ============================================  =================================
 fault                      slip                                          caught by
@@ -210,8 +209,8 @@ offset_modulator           <= 32 uV        10.3 uV          ff_hot, sample 3    
 offset_injected_modulator  <= 50 uV        16.9 uV          ss_cold, -10/+10 mV                 extracted  33.1 uV         met
 offset_injected_budget     <= 50 uV        10.5 uV          ff_hot, -4/-4 mV                    extracted  39.5 uV         met
 handover_precharge         <= 50 uV        0.64 uV          tt, +10/+10 mV                      extracted  49.4 uV         met
-gating_0p45                <= 25 uV        GATING45         tt, first alignment                 extracted  GM45            met
-gating_0p5625              <= 25 uV        GATING56         tt, third alignment                 extracted  GM56            met
+gating_0p45                <= 25 uV        13.06 uV         tt, first alignment                 extracted  11.94 uV        met
+gating_0p5625              <= 25 uV        12.79 uV         tt, third alignment                 extracted  12.21 uV        met
 comparator_offset          <= 1.0 mV       0.7 mV           tt, sample 8                        schematic  0.3 mV          met
 comparator_delay           <= 31.25 ns     22.5 ns          ss_cold                             schematic  8.8 ns          met
 comparator_resolve         <= 10 ns        1.76 ns          ss_cold                             schematic  8.24 ns         met
@@ -263,10 +262,10 @@ on each integrator. Every parameter comes from the block testbenches of the
 same corner (passives, ota_ac, int2_ac, comparator, offset and noise). The
 SNDR is taken at -6 dBFS from 16 Hann-windowed records of 131072 clocks, with
 the tone moved over bins 301 to 391, and checked against tones at bins 401
-to 491 and records twice as long. The figure moved by 0.15 dB at most in run C1.
+to 491 and records twice as long. The figure moved by 0.15 dB at most in run C2.
 
 The loss that each error term costs, with the ideal loop's SQNR of 72.40 dB as
-reference, is listed in the following table (run C1). A negative loss is a
+reference, is listed in the following table (run C2). A negative loss is a
 gain, and the terms do not add exactly.
 
 =====================  ==========  ==========  ==========

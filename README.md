@@ -80,13 +80,12 @@ table.
 ## 2. Results
 
 The figures below come from the whole sign-off that `bash .ci/run` made on a
-clean clone of commit 9156b60, with an empty HOME and only the system's
-folders on PATH (run C1), at the corners tt (1.8 V, 27 C), ss_cold (ss,
+clean clone of commit 297e21a, with an empty HOME and only the system's
+folders on PATH (run C2), at the corners tt (1.8 V, 27 C), ss_cold (ss,
 1.7 V, -20 C, high R and C) and ff_hot (ff, 1.9 V, 85 C, low R and C), with
 8 fixed-seed mismatch samples a corner where a row asks for them. Each
-figure is the worst over the row's runs. Rows that a later run moved name
-that run (C2, the clean-clone run of commit 297e21a). The model's figures
-are marked as such.
+figure is the worst over the row's runs. The model's figures are marked as
+such.
 
 Two configurations are signed. signoff/osota.toml holds the drawn core:
 DRC, LVS, the main-path UGF on Magic's extracted netlist (wiring
@@ -114,7 +113,7 @@ than the other (benches/coupling.py, on the extracted netlist).
 |-------------------------|-------------------------------|---------------------------------|-----------|--------|
 | drc                     | no marker (KLayout and Magic) | none                            | layout    | met    |
 | lvs                     | match                         | 570 devices and 12 ports match  | layout    | met    |
-| ugf                     | >= 15 MHz                     | 23.54 MHz (ss_cold, 85 C), C2   | extracted | met    |
+| ugf                     | >= 15 MHz                     | 23.54 MHz (ss_cold, 85 C)       | extracted | met    |
 | input_clock_coupling    | <= 0.5 fF                     | 0.033 fF                        | extracted | met    |
 | hold_clock_coupling     | <= 2 fF                       | 0.515 fF                        | extracted | met    |
 | summing_signal_coupling | <= 5 fF                       | 0.508 fF                        | extracted | met    |
@@ -161,8 +160,8 @@ the following table.
 | offset_injected_modulator | <= 50 uV     | 16.92 uV        | ss_cold, -10 mV and +10 mV           | offset_injected | extracted | met     |
 | offset_injected_budget    | <= 50 uV     | 10.54 uV        | ff_hot, -4 mV and -4 mV              | offset_injected | extracted | met     |
 | handover_precharge        | <= 50 uV     | 0.640 uV        | tt, +10 mV and +10 mV                | offset_injected | extracted | met     |
-| gating_0p45               | <= 25 uV     | GATING45        | tt, first alignment                  | gating          | extracted | met     |
-| gating_0p5625             | <= 25 uV     | GATING56        | tt, third alignment                  | gating          | extracted | met     |
+| gating_0p45               | <= 25 uV     | 13.06 uV        | tt, first alignment                  | gating          | extracted | met     |
+| gating_0p5625             | <= 25 uV     | 12.79 uV        | tt, third alignment                  | gating          | extracted | met     |
 | comparator_offset         | <= 1.0 mV    | 0.7 mV          | tt, sample 8                         | comparator      |           | met     |
 | comparator_delay          | <= 31.25 ns  | 22.47 ns        | ss_cold                              | comparator      |           | met     |
 | comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                              | comparator      |           | met     |
@@ -203,7 +202,7 @@ reads Rdac from the DAC itself. It is caught by model_ones_density, which
 reads 0.79297. The transistors would move alike, so ones_density would miss
 it too, but that was reasoned and not run. The planted logic fault
 decimator_short_register (the third integrator a bit short) is caught by
-decimator_bench. signoff reported all three caught in run C1, and
+decimator_bench. signoff reported all three caught in run C2, and
 mim_tab_detached caught by lvs. The model reads every loop passive on both
 sides and combines them by current balance at both summing nodes, so a
 one-sided slip moves the model as it moves the transistors.
@@ -282,66 +281,65 @@ the pending list (signoff/pending), which CI prints.
 
 ## 4. Run times
 
-One run of each bench at tt, single-threaded, took about the CPU time below.
-The schematic figures come from single runs at tt on an idle machine, before
-the resistors were redrawn at 0.69 um. The extracted figures come from single
-runs at tt of the present circuit, timed with `/usr/bin/time` around
-`signoff sim` while other simulations shared the machine, so they run high.
-All are rounded.
-The comparator, offset and offset_injected rows are ngspice's own analysis
-times of the shortened benches (mote-nuller long runs, section 6), without the
-minute of extraction that each `signoff sim` of an extracted bench adds.
+`bash .ci/run` on a clean clone of commit 297e21a, with an empty HOME and
+only the system's folders on PATH (run C2), took 35.1 minutes of wall time
+on 8 cores and 194.5 CPU minutes (user and system time of the whole run
+under `/usr/bin/time`, set-up, tests and layout included), and exited with
+code 0: SIGNOFF PASS for osota and SIGNOFF OPEN for the whole modulator,
+with sndr and handover_kick failing and both on the pending list. Nothing
+else ran on the machine. After it, make test started the drawn core's
+configuration beside the whole modulator's rather than before it, and the
+same command on a clean clone of commit f27b9f8 (run C3) took 30.8 minutes
+of wall time and 191.5 CPU minutes, exited with code 0 and gave the same
+figures to the last digit, so the wall time is 0.8 minutes over the 30
+minutes aimed at and the CPU time within the 200 allowed.
 
-| bench            | osota as  | CPU time at tt | runs in a whole sign-off |
-|------------------|-----------|----------------|--------------------------|
-| ota_ac           | extracted | seconds        | 6, and 6 in signoff/osota.toml |
-| null_ac          | schematic | about 1 s      | 6                        |
-| int2_ac          | none      | about 1 s      | 6                        |
-| dac_dc           | none      | about 1 s      | 24                       |
-| subpath_ac       | extracted | about 80 s     | 6                        |
-| op_check         | schematic | not timed      | 3                        |
-| noise            | schematic | 15 to 40 s     | 3                        |
-| offset           | extracted | about 1 min    | 24                       |
-| offset_injected  | extracted | about 35 s     | 24, and 12 for the fault |
-| drift            | extracted | about 4.5 min  | 3                        |
-| comparator       | none      | about 20 s     | 27                       |
-| gating           | schematic | about 95 s     | 8                        |
-| subpath_pulse    | extracted | about 8.7 min  | 3                        |
-| modulator        | schematic | about 7.7 min  | 5                        |
-| model            | extracted | about 3.5 min  | 3, and 3 for the fault   |
-| agreement        | both      | about 11 min   | 9                        |
+The time of each bench in run C2 is listed in the following table, from
+`python3 sweeps/run_times.py build/signoff/osota build/signoff/mote_nuller`.
+A run's time is its log's last write less the start of its command line, so
+it includes any time the run waited for a core, and the column adds up to
+184 minutes against the 194.5 CPU minutes of the whole run. Outside the
+table, signoff/osota.toml spent 13 s in DRC and 76 s in LVS and extraction,
+and the decimator's flow and Magic's extraction of osota ran once each.
 
-The model row is the model bench's own model_cpu_s at tt (doc/sweeps.rst,
-section 5), of which the comparator and offset benches that it runs take
-about 2.5 minutes and its own loop about 20 s. The agreement row was not
-timed; it is estimated as one modulator run plus the block benches that the
-model reads.
-| decimator_sim    | none      | about 1 s      | 1                        |
-| decimator_flow   | none      | about 2 min    | 1, and 1 for the fault   |
+| bench            | osota as  | runs                  | minutes in all | each     |
+|------------------|-----------|-----------------------|----------------|----------|
+| agreement        | extracted | 9                     | 79.9           | 8.9      |
+| modulator        | extracted | 5                     | 40.2           | 8.1      |
+| offset           | extracted | 24                    | 11.3           | 0.47     |
+| gating           | extracted | 8                     | 11.0           | 1.4      |
+| comparator       | none      | 27                    | 8.2            | 0.30     |
+| offset_injected  | extracted | 24, and 1 for a fault | 7.9            | 0.32     |
+| subpath_pulse    | extracted | 3                     | 7.5            | 2.5      |
+| model            | extracted | 3, and 3 for a fault  | 8.8            | 1.5      |
+| ota_ac           | extracted | 6, and 6 for osota    | 2.8            | 0.23     |
+| drift            | extracted | 3                     | 2.8            | 0.95     |
+| decimator_flow   | none      | 1                     | 1.7            | 1.7      |
+| noise            | schematic | 3                     | 0.9            | 0.32     |
+| subpath_ac       | extracted | 6                     | 0.4            | 0.07     |
+| dac_dc           | none      | 24                    | 0.1            | 0.01     |
+| int2_ac          | none      | 6                     | 0.1            | 0.01     |
+| null_ac          | schematic | 6                     | 0.1            | 0.01     |
+| op_check         | schematic | 3                     | 0.1            | 0.04     |
+| decimator_sim    | none      | 1, and 1 for a fault  | 0.0            | 0.01     |
 
-The offset, offset_injected, gating and modulator rows are ngspice's own
-time on the merged extracted core, from single runs at tt beside other
-simulations. On Magic's own netlist the same runs took 132 s, 98 s, 356 s
-and 1370 s, and gating and modulator took 133 s and 464 s on the schematic
-copy that they ran on before (doc/sweeps.rst, section 7). subpath_ac,
-subpath_pulse and drift were timed on Magic's netlist and run faster now. The model row is the model bench's own
-model_cpu_s in the sign-off of 4ea1948 (354 s at tt). The agreement row is
-the CPU time of `signoff sim signoff/mote_nuller.toml agreement --corner tt
---at vin=0.45` under `/usr/bin/time`, the extraction of osota included, on
-the merged core, where it read a density gap of 0.00199.
+The 14 whole-modulator runs of modulator and agreement take two thirds of
+the time. Each is 576 clocks of the whole loop on the extracted core, about
+75,000 time points, and neither its 512-clock window nor its time grid could
+be shortened within a tenth of its rows' margins, because the chaotic loop
+moves the density by one decision under any perturbation (doc/sweeps.rst,
+section 8). The agreement runs add the block testbenches that the model
+reads to each. The measurements behind the shorter benches, with their long
+and short pairs, are in doc/sweeps.rst, sections 5 to 8.
 
-Extraction of the drawn osota by Magic takes about a minute, and its DRC 15 s.
-
-`bash .ci/run` on a clean clone of the commit that returned the nulling
-input pair to W = 32, L = 1, with an empty HOME, took 114.9 minutes of wall
-time on 8 cores and exited with code 0, SIGNOFF PASS for osota and
-SIGNOFF OPEN for the whole modulator. The machine also carried make plots,
-one make sine run and make modulator_drawn during that run, so the figure
-runs high. The modulator's rows took 62.9 minutes and its three planted
-faults 48.4 minutes, because signoff gives each fault two cores and the
-fault of that time reran agreement's nine whole-modulator runs. This is
-far over the 30 minutes that CI aims at. The extracted core also makes the
-offset, offset_injected, subpath_pulse and drift runs 2 to 5 times longer.
+Before this round of work the same sign-off took 114.9 minutes of wall time
+and about 540 CPU minutes (the clean-clone run of commit 4ea1948, on a
+loaded machine). The largest savings came from the planted fault that reran
+agreement's nine whole-modulator runs, now a model slip caught on the model
+bench, from merging osota's extracted fingers (a modulator run 2.4 times
+faster than on Magic's own netlist), from the comparator's coarse and fine
+ramps (77 s to 21 s a run), and from the model's loop, which now steps a
+whole clock at a time (about 190 s to 23 s at tt).
 
 ## 5. Open items
 
@@ -365,9 +363,10 @@ reason and best figure, and CI prints that list. These are listed below.
   2e-3 and 71.5 dB at 2e-4, and -12 dBFS moves by 2.9 dB between them
   (sine_convergence). On the same -6 dBFS record the model gives 69.7 to
   74.4 dB over 8 noise seeds (doc/sweeps.rst, section 3).
-- The whole sign-off is over its budget of 200 CPU minutes (signoff_cost).
-  The 14 whole-modulator runs on the extracted core take about three
-  quarters of it (section 4).
+- The whole sign-off took 30.8 minutes of wall time on 8 cores in run C3,
+  0.8 minutes over the 30 aimed at, and 191.5 CPU minutes (signoff_cost).
+  The 14 whole-modulator runs on the extracted core take two thirds of it
+  (section 4).
 - The merged extracted osota agrees with Magic's netlist at tt only
   (merged_corners), and Magic's netlist spreads the offset about twice as
   wide as the merged one and the schematic for reasons not found
