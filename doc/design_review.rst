@@ -435,10 +435,12 @@ unless a make target is named.
    * - DR5, L4
      - fixed
      - subpath_pm 76.9 deg, subpath_peak 708 uV, subpath_settle 2.5 periods.
-   * - DR6
+   * - DR6, M2
      - partly
-     - Every bench has its time-out. A modulator run takes about 7 CPU
-       minutes, over the 4 planned.
+     - Every bench has its time-out. The clean-clone run of commit f27b9f8
+       took 191.5 CPU minutes and 30.8 minutes of wall time on 8 cores. A
+       modulator run takes about 8 CPU minutes on the extracted core, over
+       the 4 planned (pending key signoff_cost).
    * - DR7
      - fixed
      - int2_gbw 32.7 MHz, int2_pm 61.7 deg.
@@ -488,10 +490,10 @@ unless a make target is named.
    * - L9
      - fixed
      - retiming_conflict reads 0 ns at every corner.
-   * - F1
+   * - F1, M1
      - open, listed
-     - handover_kick reads 10.3 uV at tt and -0.45 V against the budget's
-       4 uV (pending).
+     - handover_kick reads 30.5 uV at tt and -0.45 V on the extracted core
+       against the budget's 4 uV (pending).
    * - F3
      - open, listed
      - pending key correction_range.
