@@ -16,6 +16,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import blocks  # noqa: E402
 import continuous  # noqa: E402
 
+
 def input_level(environment):
     word = environment.get("SIGNOFF_VIN")
     if word is None:
