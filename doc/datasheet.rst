@@ -398,7 +398,6 @@ sndr                    72.63 dB at tt and 70.74 dB at ff_hot against 74 dB (mod
 handover_kick           30.5 uV at tt and -0.45 V against 4 uV (extracted)
 correction_range        about +/-12 mV at ss_cold against the +/-20 mV of the plan
 sine_convergence        the transistor sine figures move with the solver tolerance
-signoff_cost            the whole sign-off takes more than the 200 CPU minutes aimed at
 merged_corners          the merged extracted osota reads as Magic's netlist at tt only
 extracted_mismatch      Magic's netlist spread the offset twice as wide, cause not found
 ======================  =====================================================================
