@@ -33,9 +33,16 @@ sky130hd.
 The main features are listed below, with the figures of run C2 (section 5).
 
 - Input offset 4.40 uV worst at the OTA and 10.3 uV worst at the modulator
-  input, extracted, over three corners and 8 mismatch samples a corner.
+  input, static (gain-100 testbench), extracted on the finger-merged netlist,
+  over three corners and 8 mismatch samples a corner. Magic's own netlist
+  read about twice as wide (open item extracted_mismatch): 9.34 uV and
+  27.5 uV for the same two figures in the sign-off of commit 4ea1948. In
+  operation the handover kick adds 16.6 uV at 0 V and up to 30.5 uV at
+  -0.45 V at the modulator input (open item handover_kick).
 - Residual of 16.9 uV at the modulator input with 10 mV in series with the
-  main and nulling input pairs.
+  main and nulling input pairs, static (gain-100 testbench), on the
+  finger-merged netlist (16.5 uV on Magic's own netlist in the sign-off of
+  commit 4ea1948).
 - Input noise 20.5 uVrms from 100 Hz to 20 kHz (estimate from .noise).
 - 2.27 mW at 1.8 V and 27 C.
 - Model SNDR of 72.63 dB at -6 dBFS at tt.
@@ -83,9 +90,9 @@ loop delay                  17.0 ns         retimed DAC edge after CLK, 0.043 T
 The top cell mote_nuller has the pins below. Levels are those the testbenches
 apply.
 
-==============  ==========  ==========  ============================  ============================================
+==============  ==========  ==========  ============================  ====================================================
 pin             type        direction   range                         function
-==============  ==========  ==========  ============================  ============================================
+==============  ==========  ==========  ============================  ====================================================
 VDD             supply      in          1.7 to 1.9 V                  single supply
 VSS             ground      in          0 V                           ground and substrate
 INP, INN        analog      in          VCM +/- 0.45 V                differential input, full scale +/-0.9 V
@@ -96,8 +103,12 @@ IREF            bias        in          10 uA into the pin            bias refer
 CLK             digital     in          0 to VDD, 2.56 MHz            modulator clock, decision on the rising edge
 PH1             digital     in          0 to VDD, 160 kHz             nulling amplifier A auto-zeroes, B corrects
 PH2             digital     in          0 to VDD, 160 kHz             nulling amplifier B auto-zeroes, A corrects
-DOUT, DOUTB     digital     out         0 to VDD                      bitstream and complement, DOUT = 1 feeds back +0.9 V
-==============  ==========  ==========  ============================  ============================================
+DOUT, DOUTB     digital     out         0 to VDD                      bitstream and complement, DOUT = 1 feeds back +0.9 V.
+                                                                      DOUT and DOUTB drive the feedback DAC directly, so
+                                                                      they must carry equal loads (20 fF each in the
+                                                                      testbenches). A heavier load on one pin adds input
+                                                                      offset.
+==============  ==========  ==========  ============================  ====================================================
 
 The ones-density of DOUT is (1 + Vin/0.9)/2, so +0.45 V gives 0.75. PH1 and
 PH2 last eight CLK periods each, less 20 ns of non-overlap at each edge, and
@@ -170,6 +181,16 @@ decimator_slack_slow     >= 0 ns         0.763 ns         ss, 100 C, 1.60 V Libe
 decimator_slack_fast     >= 0 ns         0.171 ns         ff, -40 C, 1.95 V Liberty           routed     0.171 ns        met
 =======================  ==============  ===============  ==================================  =========  ==============  =======
 
+The offset and offset_injected figures were read on the finger-merged
+netlist; Magic's own netlist read about twice as wide (open item
+extracted_mismatch). In the sign-off of commit 4ea1948, on the same circuit
+with Magic's own netlist and the longer settling that the offset benches
+then had, offset read 9.34 uV and offset_modulator 27.5 uV worst (ff_hot,
+sample 3), against 4.40 uV and 10.3 uV here. Why Magic's netlist spread
+about twice as wide as the schematic is not found (doc/sweeps.rst, section
+7.2.1). The injected cases draw no mismatch, and in the same sign-off
+offset_injected read 7.18 uV worst and offset_injected_modulator 16.5 uV.
+
 The drawn core also carries its DRC (no marker from KLayout or Magic), its
 LVS (570 devices and 12 ports match) and the ugf row again, in its own
 configuration on Magic's own netlist, and ends SIGNOFF PASS there. The
@@ -202,44 +223,46 @@ decimator_short_register   the third integrator a bit short              decimat
 The project's own rows cover the design review's findings and the parts of
 the offset budget. They are listed in the following table.
 
-=========================  ==============  ===============  ==================================  =========  ==============  =======
-row                        limit           figure           where                               source     margin          status
-=========================  ==============  ===============  ==================================  =========  ==============  =======
-offset_modulator           <= 32 uV        10.3 uV          ff_hot, sample 3                    extracted  21.7 uV         met
-offset_injected_modulator  <= 50 uV        16.9 uV          ss_cold, -10/+10 mV                 extracted  33.1 uV         met
-offset_injected_budget     <= 50 uV        10.5 uV          ff_hot, -4/-4 mV                    extracted  39.5 uV         met
-handover_precharge         <= 50 uV        0.64 uV          tt, +10/+10 mV                      extracted  49.4 uV         met
-gating_0p45                <= 25 uV        13.06 uV         tt, first alignment                 extracted  11.94 uV        met
-gating_0p5625              <= 25 uV        12.79 uV         tt, third alignment                 extracted  12.21 uV        met
-comparator_offset          <= 1.0 mV       0.7 mV           tt, sample 8                        schematic  0.3 mV          met
-comparator_delay           <= 31.25 ns     22.5 ns          ss_cold                             schematic  8.8 ns          met
-comparator_resolve         <= 10 ns        1.76 ns          ss_cold                             schematic  8.24 ns         met
-dac_offset                 <= 5 uV         4.85 uV          ss_cold, sample 8                   schematic  0.15 uV         met
-int2_gbw                   >= 30 MHz       32.8 MHz         ss_cold, 85 C                       schematic  2.8 MHz         met
-int2_swing                 <= 600 mV       408 mV           ff_hot, +0.45 V                     extracted  192 mV          met
-null_gain                  >= 90 dB        95.6 dB          ff_hot, 85 C                        schematic  5.6 dB          met
-null_headroom              >= 50 mV        65.4 mV          ss_cold, -20 C                      schematic  15.4 mV         met
-noise_unlisted             <= 1 uVrms      0.086 uVrms      tt                                  schematic  0.91 uVrms      met
-op_margin                  >= 50 mV        65.5 mV          ss_cold                             schematic  15.5 mV         met
-subpath_pm                 >= 60 deg       77.1 deg         ff_hot, 85 C                        extracted  17.1 deg        met
-subpath_peak               <= 1000 uV      671 uV           ff_hot                              extracted  329 uV          met
-subpath_settle             <= 4 periods    2.75 periods     ss_cold                             extracted  1.25 periods    met
-retiming_conflict          <= 50 ns        0 ns             every corner, +0.45 V               extracted  50 ns           met
-handover_kick              <= 4 uV         30.5 uV          tt, -0.45 V                         extracted  -26.5 uV        missed
-model_ones_density         0.73 to 0.77    0.75000          every corner, +0.45 V               model      0.020           met
-input_clock_coupling       <= 0.5 fF       0.033 fF         layout                              extracted  0.467 fF        met
-hold_clock_coupling        <= 2 fF         0.515 fF         layout                              extracted  1.49 fF         met
-summing_signal_coupling    <= 5 fF         0.508 fF         layout                              extracted  4.49 fF         met
-=========================  ==============  ===============  ==================================  =========  ==============  =======
+=========================  ==============  ===============  ==============================================  =========  ==============  =======
+row                        limit           figure           where                                           source     margin          status
+=========================  ==============  ===============  ==============================================  =========  ==============  =======
+offset_modulator           <= 32 uV        10.3 uV          static (gain-100 testbench), ff_hot, sample 3   extracted  21.7 uV         met
+offset_injected_modulator  <= 50 uV        16.9 uV          ss_cold, -10/+10 mV                             extracted  33.1 uV         met
+offset_injected_budget     <= 50 uV        10.5 uV          ff_hot, -4/-4 mV                                extracted  39.5 uV         met
+handover_precharge         <= 50 uV        0.64 uV          tt, +10/+10 mV                                  extracted  49.4 uV         met
+gating_0p45                <= 25 uV        13.06 uV         tt, first alignment                             extracted  11.94 uV        met
+gating_0p5625              <= 25 uV        12.79 uV         tt, third alignment                             extracted  12.21 uV        met
+comparator_offset          <= 1.0 mV       0.7 mV           tt, sample 8                                    schematic  0.3 mV          met
+comparator_delay           <= 31.25 ns     22.5 ns          ss_cold                                         schematic  8.8 ns          met
+comparator_resolve         <= 10 ns        1.76 ns          ss_cold                                         schematic  8.24 ns         met
+dac_offset                 <= 5 uV         4.85 uV          ss_cold, sample 8                               schematic  0.15 uV         met
+int2_gbw                   >= 30 MHz       32.8 MHz         ss_cold, 85 C                                   schematic  2.8 MHz         met
+int2_swing                 <= 600 mV       408 mV           ff_hot, +0.45 V                                 extracted  192 mV          met
+null_gain                  >= 90 dB        95.6 dB          ff_hot, 85 C                                    schematic  5.6 dB          met
+null_headroom              >= 50 mV        65.4 mV          ss_cold, -20 C                                  schematic  15.4 mV         met
+noise_unlisted             <= 1 uVrms      0.086 uVrms      tt                                              schematic  0.91 uVrms      met
+op_margin                  >= 50 mV        65.5 mV          ss_cold                                         schematic  15.5 mV         met
+subpath_pm                 >= 60 deg       77.1 deg         ff_hot, 85 C                                    extracted  17.1 deg        met
+subpath_peak               <= 1000 uV      671 uV           ff_hot                                          extracted  329 uV          met
+subpath_settle             <= 4 periods    2.75 periods     ss_cold                                         extracted  1.25 periods    met
+retiming_conflict          <= 50 ns        0 ns             every corner, +0.45 V                           extracted  50 ns           met
+handover_kick              <= 4 uV         30.5 uV          tt, -0.45 V                                     extracted  -26.5 uV        missed
+model_ones_density         0.73 to 0.77    0.75000          every corner, +0.45 V                           model      0.020           met
+input_clock_coupling       <= 0.5 fF       0.033 fF         layout                                          extracted  0.467 fF        met
+hold_clock_coupling        <= 2 fF         0.515 fF         layout                                          extracted  1.49 fF         met
+summing_signal_coupling    <= 5 fF         0.508 fF         layout                                          extracted  4.49 fF         met
+=========================  ==============  ===============  ==============================================  =========  ==============  =======
 
 The noise figure is an estimate from .noise plus the auto-zero folding term,
 because ngspice has no periodic noise analysis and its devices are silent in
 transient. The comparator's 1 uV decisions are taken at +/-1 uV about the
 threshold that a coarse and a fine ramp find, the fine one in steps of
-0.1 mV. The offset figures read lower than on Magic's own netlist (27.5 uV
-worst for offset_modulator in the sign-off of 4ea1948), whose spread over
-mismatch was about twice the schematic's for a reason not yet found
-(doc/sweeps.rst, section 7.2.1).
+0.1 mV.
+
+offset_modulator is static: it holds osota in the gain-100 testbench, where
+no DAC moves the summing nodes. In operation the handover kick adds 16.6 uV
+at 0 V and up to 30.5 uV at -0.45 V at the modulator input (open item
+handover_kick), and no row yet holds static offset and kick together.
 
 5.3 Long runs
 -------------
@@ -356,15 +379,15 @@ Three integrators run at CLK and three combs at CLK/64, all 19 bits wide.
 model/decimator.py is its bit-exact model. Its ports are listed in the
 following table.
 
-==========  =========  ======  ==============================================
+==========  =========  ======  =====================================================================
 port        direction  width   function
-==========  =========  ======  ==============================================
+==========  =========  ======  =====================================================================
 clk         in         1       modulator clock, 2.56 MHz
 rst_n       in         1       synchronous reset, active low
 dout        in         1       modulator bitstream
-data        out        19      output word, two's complement
+data        out        19      output word, unsigned (offset binary), 0 to 2^18, 131072 at 0 V input
 valid       out        1       high for one clock with each new word
-==========  =========  ======  ==============================================
+==========  =========  ======  =====================================================================
 
 The self-checking Icarus testbench compares every word with the model on a
 model sine and on all ones, all zeros and alternating bits, with no mismatch

@@ -24,6 +24,11 @@ The bitstream DOUT feeds a sinc3 decimator that divides by 64
 (rtl/sinc3_decimator.sv), with 19-bit registers, three integrators at the
 modulator clock and three combs at the output rate, a synchronous active-low
 reset and an output-valid strobe. model/decimator.py is its bit-exact model.
+Its output word is unsigned (offset binary), 0 to 2^18, 131072 at 0 V input:
+DOUT counts as 1 and 0, so an all-zeros bitstream gives 0 and an all-ones
+bitstream, the +0.9 V end of the input range, gives 2^18 = 262144. The
+decimator reads DOUT alone, and DOUTB needs an equal load (section 1's port
+table).
 
 model/continuous.py simulates the loop from its state equations: both
 integrators with the finite gain-bandwidth and DC gain of their OTAs, the
@@ -75,7 +80,7 @@ table.
 | IREF        | in        | 10 uA bias current                               |
 | CLK         | in        | 2.56 MHz modulator clock                         |
 | PH1, PH2    | in        | auto-zero phases, 160 kHz, non-overlapping       |
-| DOUT, DOUTB | out       | bitstream and its complement, retimed            |
+| DOUT, DOUTB | out       | bitstream and its complement, retimed. DOUT and DOUTB drive the feedback DAC directly, so they must carry equal loads (20 fF each in the testbenches). A heavier load on one pin adds input offset. |
 
 ## 2. Results
 
@@ -154,44 +159,51 @@ netlist) or from its schematic. The blocks other than osota are schematics.
 The project's own rows, which cover the design review's findings, are listed in
 the following table.
 
-| row                       | limit        | worst figure    | at                                   | bench           | source    | status  |
-|---------------------------|--------------|-----------------|--------------------------------------|-----------------|-----------|---------|
-| offset_modulator          | <= 32 uV     | 10.32 uV        | ff_hot, sample 3                     | offset          | extracted | met     |
-| offset_injected_modulator | <= 50 uV     | 16.92 uV        | ss_cold, -10 mV and +10 mV           | offset_injected | extracted | met     |
-| offset_injected_budget    | <= 50 uV     | 10.54 uV        | ff_hot, -4 mV and -4 mV              | offset_injected | extracted | met     |
-| handover_precharge        | <= 50 uV     | 0.640 uV        | tt, +10 mV and +10 mV                | offset_injected | extracted | met     |
-| gating_0p45               | <= 25 uV     | 13.06 uV        | tt, first alignment                  | gating          | extracted | met     |
-| gating_0p5625             | <= 25 uV     | 12.79 uV        | tt, third alignment                  | gating          | extracted | met     |
-| comparator_offset         | <= 1.0 mV    | 0.7 mV          | tt, sample 8                         | comparator      |           | met     |
-| comparator_delay          | <= 31.25 ns  | 22.47 ns        | ss_cold                              | comparator      |           | met     |
-| comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                              | comparator      |           | met     |
-| dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                    | dac_dc          |           | met     |
-| int2_gbw                  | >= 30 MHz    | 32.77 MHz       | ss_cold, 85 C                        | int2_ac         |           | met     |
-| int2_swing                | <= 600 mV    | 407.9 mV        | ff_hot, +0.45 V                      | modulator       | extracted | met     |
-| null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                         | null_ac         | schematic | met     |
-| null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                       | null_ac         | schematic | met     |
-| noise_unlisted            | <= 1 uVrms   | 0.0859 uVrms    | tt                                   | noise           | schematic | met     |
-| op_margin                 | >= 50 mV     | 65.47 mV        | ss_cold                              | op_check        | schematic | met     |
-| subpath_pm                | >= 60 deg    | 77.12 deg       | ff_hot, 85 C                         | subpath_ac      | extracted | met     |
-| subpath_peak              | <= 1000 uV   | 671.2 uV        | ff_hot                               | subpath_pulse   | extracted | met     |
-| subpath_settle            | <= 4 periods | 2.75 periods    | ss_cold                              | subpath_pulse   | extracted | met     |
-| retiming_conflict         | <= 50 ns     | 0 ns            | every corner, +0.45 V                | modulator       | extracted | met     |
-| handover_kick             | <= 4 uV      | 30.5 uV         | tt, -0.45 V                          | modulator       | extracted | pending |
-| model_ones_density        | 0.73 to 0.77 | 0.75000         | every corner, +0.45 V                | model           | extracted | met     |
+| row                       | limit        | worst figure    | at                                             | bench           | source    | status  |
+|---------------------------|--------------|-----------------|------------------------------------------------|-----------------|-----------|---------|
+| offset_modulator          | <= 32 uV     | 10.32 uV        | static (gain-100 testbench), ff_hot, sample 3  | offset          | extracted | met     |
+| offset_injected_modulator | <= 50 uV     | 16.92 uV        | ss_cold, -10 mV and +10 mV                     | offset_injected | extracted | met     |
+| offset_injected_budget    | <= 50 uV     | 10.54 uV        | ff_hot, -4 mV and -4 mV                        | offset_injected | extracted | met     |
+| handover_precharge        | <= 50 uV     | 0.640 uV        | tt, +10 mV and +10 mV                          | offset_injected | extracted | met     |
+| gating_0p45               | <= 25 uV     | 13.06 uV        | tt, first alignment                            | gating          | extracted | met     |
+| gating_0p5625             | <= 25 uV     | 12.79 uV        | tt, third alignment                            | gating          | extracted | met     |
+| comparator_offset         | <= 1.0 mV    | 0.7 mV          | tt, sample 8                                   | comparator      |           | met     |
+| comparator_delay          | <= 31.25 ns  | 22.47 ns        | ss_cold                                        | comparator      |           | met     |
+| comparator_resolve        | <= 10 ns     | 1.756 ns        | ss_cold                                        | comparator      |           | met     |
+| dac_offset                | <= 5 uV      | 4.85 uV         | ss_cold, sample 8                              | dac_dc          |           | met     |
+| int2_gbw                  | >= 30 MHz    | 32.77 MHz       | ss_cold, 85 C                                  | int2_ac         |           | met     |
+| int2_swing                | <= 600 mV    | 407.9 mV        | ff_hot, +0.45 V                                | modulator       | extracted | met     |
+| null_gain                 | >= 90 dB     | 95.63 dB        | ff_hot, 85 C                                   | null_ac         | schematic | met     |
+| null_headroom             | >= 50 mV     | 65.45 mV        | ss_cold, -20 C                                 | null_ac         | schematic | met     |
+| noise_unlisted            | <= 1 uVrms   | 0.0859 uVrms    | tt                                             | noise           | schematic | met     |
+| op_margin                 | >= 50 mV     | 65.47 mV        | ss_cold                                        | op_check        | schematic | met     |
+| subpath_pm                | >= 60 deg    | 77.12 deg       | ff_hot, 85 C                                   | subpath_ac      | extracted | met     |
+| subpath_peak              | <= 1000 uV   | 671.2 uV        | ff_hot                                         | subpath_pulse   | extracted | met     |
+| subpath_settle            | <= 4 periods | 2.75 periods    | ss_cold                                        | subpath_pulse   | extracted | met     |
+| retiming_conflict         | <= 50 ns     | 0 ns            | every corner, +0.45 V                          | modulator       | extracted | met     |
+| handover_kick             | <= 4 uV      | 30.5 uV         | tt, -0.45 V                                    | modulator       | extracted | pending |
+| model_ones_density        | 0.73 to 0.77 | 0.75000         | every corner, +0.45 V                          | model           | extracted | met     |
 
 Every figure above is static but handover_kick and the gating rows, which
 are read in operation. The offset rows hold the first integrator's OTA in a
 gain-100 loop with its auto-zero running, and handover_kick reads the mean
 current that osota draws from the summing nodes while the whole modulator
-converts. No row yet holds static offset and kick together.
+converts. In operation the handover kick adds 16.6 uV at 0 V and up to
+30.5 uV at -0.45 V at the modulator input to the static figure of
+offset_modulator (open item handover_kick). No row yet holds static offset
+and kick together.
 
-The offset figures moved when osota's netlist changed to the merged one.
-offset_modulator reads 10.32 uV worst against 27.49 uV on Magic's own
-netlist in the sign-off of 4ea1948, and offset 4.40 uV against 9.34 uV. One
-seed draws other values on the two netlists, and `make copies` shows that m
-copies with mult spread like separate fingers, so the merged draws are
-sound, but why Magic's netlist spread about twice as wide as the schematic
-is not found (open item extracted_mismatch, doc/sweeps.rst, section 7.2.1).
+The offset and offset_injected figures were read on the finger-merged
+netlist; Magic's own netlist read about twice as wide (open item
+extracted_mismatch). offset_modulator reads 10.32 uV worst against 27.49 uV
+on Magic's own netlist in the sign-off of 4ea1948 (the same circuit, with
+the longer settling that the offset benches then had), and offset 4.40 uV
+against 9.34 uV. The injected cases draw no mismatch, and in that sign-off
+offset_injected read 7.175 uV worst and offset_injected_modulator 16.51 uV.
+One seed draws other values on the two netlists, and `make copies` shows
+that m copies with mult spread like separate fingers, so the merged draws
+are sound, but why Magic's netlist spread about twice as wide as the
+schematic is not found (doc/sweeps.rst, section 7.2.1).
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped) is caught by handover_precharge, the equal-sign injected case at tt,
