@@ -306,9 +306,15 @@ of wall time and 191.5 CPU minutes, exited with code 0 and gave the same
 figures to the last digit. The same command on a clean clone of commit
 0df6c27 (run C4, whose changes after f27b9f8 are documents only) took 29.1
 minutes of wall time and 183.8 CPU minutes, exited with code 0 and gave the
-same figures again. The sign-off is therefore within the 30 minutes and 200
-CPU minutes of its budget in run C4, with next to no margin on the wall
-time, which moved by 1.7 minutes between the two runs of the same code.
+same figures again. The same command on a clean clone of commit 7d66acf
+(run C5, whose changes after 0df6c27 are documents only), with nothing else
+running, took 35.6 minutes of wall time and 223.5 CPU minutes (user 13306 s
+and system 102 s), exited with code 0 and gave the same verdicts and the
+same figures as the tables of section 2. Every bench ran longer than in run
+C2 (agreement 10.99 minutes a run against 8.9, modulator 9.4 against 8.1),
+from the same code. The sign-off was therefore within the 30 minutes and
+200 CPU minutes of its budget in run C4 but not in run C5, and the item
+stands on the pending list as signoff_cost.
 
 The time of each bench in run C2 is listed in the following table, from
 `python3 sweeps/run_times.py build/signoff/osota build/signoff/mote_nuller`.
@@ -379,6 +385,9 @@ reason and best figure, and CI prints that list. These are listed below.
   2e-3 and 71.5 dB at 2e-4, and -12 dBFS moves by 2.9 dB between them
   (sine_convergence). On the same -6 dBFS record the model gives 69.7 to
   74.4 dB over 8 noise seeds (doc/sweeps.rst, section 3).
+- The whole sign-off took 35.6 minutes of wall time and 223.5 CPU minutes
+  in run C5, over the 30 and 200 of its budget, against 29.1 and 183.8 in
+  run C4 on the same code (signoff_cost, section 4).
 - The merged extracted osota agrees with Magic's netlist at tt only
   (merged_corners), and Magic's netlist spreads the offset about twice as
   wide as the merged one and the schematic for reasons not found
