@@ -182,14 +182,15 @@ decimator_slack_fast     >= 0 ns         0.171 ns         ff, -40 C, 1.95 V Libe
 =======================  ==============  ===============  ==================================  =========  ==============  =======
 
 The offset and offset_injected figures were read on the finger-merged
-netlist; Magic's own netlist read about twice as wide (open item
-extracted_mismatch). In the sign-off of commit 4ea1948, on the same circuit
-with Magic's own netlist and the longer settling that the offset benches
-then had, offset read 9.34 uV and offset_modulator 27.5 uV worst (ff_hot,
-sample 3), against 4.40 uV and 10.3 uV here. Why Magic's netlist spread
-about twice as wide as the schematic is not found (doc/sweeps.rst, section
-7.2.1). The injected cases draw no mismatch, and in the same sign-off
-offset_injected read 7.18 uV worst and offset_injected_modulator 16.5 uV.
+netlist; Magic's own netlist read the figures that draw mismatch about twice
+as wide (open item extracted_mismatch). In the sign-off of commit 4ea1948,
+on the same circuit with Magic's own netlist and the longer settling that
+the offset benches then had, offset read 9.34 uV and offset_modulator
+27.5 uV worst (ff_hot, sample 3), against 4.40 uV and 10.3 uV here. Why
+Magic's netlist spread about twice as wide as the schematic is not found
+(doc/sweeps.rst, section 7.2.1). The injected cases draw no mismatch, and in
+the same sign-off offset_injected read 7.18 uV worst and
+offset_injected_modulator 16.5 uV.
 
 The drawn core also carries its DRC (no marker from KLayout or Magic), its
 LVS (570 devices and 12 ports match) and the ugf row again, in its own

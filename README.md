@@ -194,16 +194,17 @@ offset_modulator (open item handover_kick). No row yet holds static offset
 and kick together.
 
 The offset and offset_injected figures were read on the finger-merged
-netlist; Magic's own netlist read about twice as wide (open item
-extracted_mismatch). offset_modulator reads 10.32 uV worst against 27.49 uV
-on Magic's own netlist in the sign-off of 4ea1948 (the same circuit, with
-the longer settling that the offset benches then had), and offset 4.40 uV
-against 9.34 uV. The injected cases draw no mismatch, and in that sign-off
-offset_injected read 7.175 uV worst and offset_injected_modulator 16.51 uV.
-One seed draws other values on the two netlists, and `make copies` shows
-that m copies with mult spread like separate fingers, so the merged draws
-are sound, but why Magic's netlist spread about twice as wide as the
-schematic is not found (doc/sweeps.rst, section 7.2.1).
+netlist; Magic's own netlist read the figures that draw mismatch about twice
+as wide (open item extracted_mismatch). offset_modulator reads 10.32 uV
+worst against 27.49 uV on Magic's own netlist in the sign-off of 4ea1948
+(the same circuit, with the longer settling that the offset benches then
+had), and offset 4.40 uV against 9.34 uV. The injected cases draw no
+mismatch, and in that sign-off offset_injected read 7.175 uV worst and
+offset_injected_modulator 16.51 uV. One seed draws other values on the two
+netlists, and `make copies` shows that m copies with mult spread like
+separate fingers, so the merged draws are sound, but why Magic's netlist
+spread about twice as wide as the schematic is not found (doc/sweeps.rst,
+section 7.2.1).
 
 The planted circuit fault precharge_swapped (the precharge followers' inputs
 swapped) is caught by handover_precharge, the equal-sign injected case at tt,
