@@ -424,5 +424,5 @@ correction_range        about +/-12 mV at ss_cold against the +/-20 mV of the pl
 sine_convergence        the transistor sine figures move with the solver tolerance
 merged_corners          the merged extracted osota reads as Magic's netlist at tt only
 extracted_mismatch      Magic's netlist spread the offset twice as wide, cause not found
-signoff_cost            one sign-off run took 35.6 min and 223.5 CPU min, over 30 and 200
+signoff_cost            two sign-off runs took 35.6 min and 219 to 224 CPU min, over 30, 200
 ======================  =====================================================================

@@ -439,9 +439,10 @@ unless a make target is named.
      - partly
      - Every bench has its time-out. The clean-clone run of commit 0df6c27
        took 183.8 CPU minutes and 29.1 minutes of wall time on 8 cores, that
-       of f27b9f8 30.8 minutes, and that of 7d66acf, the same code, 223.5 CPU
-       minutes and 35.6 minutes (pending key signoff_cost). A modulator run
-       takes about 8 CPU minutes on the extracted core, over the 4 planned.
+       of f27b9f8 30.8 minutes, and those of 7d66acf and d8aca4a, the same
+       code, 223.5 and 219.0 CPU minutes and 35.6 minutes each (pending key
+       signoff_cost). A modulator run takes about 8 CPU minutes on the
+       extracted core, over the 4 planned.
    * - DR7
      - fixed
      - int2_gbw 32.7 MHz, int2_pm 61.7 deg.

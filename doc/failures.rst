@@ -630,3 +630,13 @@ Each entry gives what failed, its cause and the fix.
    A grid from 11 ns after the rising edge left only 1 ns before the delayed
    retiming clock at ff_hot, which rose at 11.9 ns. The trial form started at
    9 ns, as the present deck does.
+
+5.16 Sign-off over its budget on the same code (open)
+   The clean-clone runs of 7d66acf and d8aca4a, whose changes after 0df6c27
+   are documents only, took 35.6 minutes of wall time and 223.5 and
+   219.0 CPU minutes, against 29.1 and 183.8 for 0df6c27, with the same
+   figures. Every bench ran 10 to 25% longer, the whole-modulator runs
+   included (agreement 10.8 to 11.0 minutes a run against 8.9). With the
+   code and figures the same, that points to a slower machine, and run C4
+   left no margin for it. The 14 whole-modulator runs stay two thirds of
+   the time (signoff_cost).

@@ -24,11 +24,12 @@ The bitstream DOUT feeds a sinc3 decimator that divides by 64
 (rtl/sinc3_decimator.sv), with 19-bit registers, three integrators at the
 modulator clock and three combs at the output rate, a synchronous active-low
 reset and an output-valid strobe. model/decimator.py is its bit-exact model.
-Its output word is unsigned (offset binary), 0 to 2^18, 131072 at 0 V input:
-DOUT counts as 1 and 0, so an all-zeros bitstream gives 0 and an all-ones
-bitstream, the +0.9 V end of the input range, gives 2^18 = 262144. The
-decimator reads DOUT alone, and DOUTB needs an equal load (section 1's port
-table).
+Its output word is unsigned (offset binary), 0 to 2^18, 131072 at 0 V input.
+DOUT counts as 1 and 0, so the model gives 0 for an all-zeros bitstream,
+131072 for alternating bits and 2^18 = 262144 for an all-ones bitstream, the
++0.9 V end of the input range, and decimator_bench holds the RTL to the model
+on those patterns. The decimator reads DOUT alone, and DOUTB needs an equal
+load (section 1's port table).
 
 model/continuous.py simulates the loop from its state equations: both
 integrators with the finite gain-bandwidth and DC gain of their OTAs, the
@@ -313,9 +314,13 @@ running, took 35.6 minutes of wall time and 223.5 CPU minutes (user 13306 s
 and system 102 s), exited with code 0 and gave the same verdicts and the
 same figures as the tables of section 2. Every bench ran longer than in run
 C2 (agreement 10.99 minutes a run against 8.9, modulator 9.4 against 8.1),
-from the same code. The sign-off was therefore within the 30 minutes and
-200 CPU minutes of its budget in run C4 but not in run C5, and the item
-stands on the pending list as signoff_cost.
+from the same code. A clean clone of commit d8aca4a (run C6, documents
+only after 7d66acf), also alone on the machine, took 35.6 minutes of wall
+time and 219.0 CPU minutes (user 13042 s and system 99 s), exited with code
+0, ended SIGNOFF OPEN mote_nuller and gave the same figures again. The
+sign-off was therefore within the 30 minutes and 200 CPU minutes of its
+budget in run C4 but not in runs C5 and C6, and the item stands on the
+pending list as signoff_cost.
 
 The time of each bench in run C2 is listed in the following table, from
 `python3 sweeps/run_times.py build/signoff/osota build/signoff/mote_nuller`.
@@ -387,8 +392,9 @@ reason and best figure, and CI prints that list. These are listed below.
   (sine_convergence). On the same -6 dBFS record the model gives 69.7 to
   74.4 dB over 8 noise seeds (doc/sweeps.rst, section 3).
 - The whole sign-off took 35.6 minutes of wall time and 223.5 CPU minutes
-  in run C5, over the 30 and 200 of its budget, against 29.1 and 183.8 in
-  run C4 on the same code (signoff_cost, section 4).
+  in run C5 and 35.6 and 219.0 in run C6, over the 30 and 200 of its
+  budget, against 29.1 and 183.8 in run C4 on the same code (signoff_cost,
+  section 4).
 - The merged extracted osota agrees with Magic's netlist at tt only
   (merged_corners), and Magic's netlist spreads the offset about twice as
   wide as the merged one and the schematic for reasons not found
